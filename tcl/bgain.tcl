@@ -1,0 +1,281 @@
+# ------------------------------------------------------------------------------
+# bgain.tcl   Feedback gain b from a closed-loop transient record
+# ------------------------------------------------------------------------------
+# Usage: tclsh tcl/bgain.tcl RECORD      prints b and the fitted gains
+#        source tcl/bgain.tcl            gives the cayef::bgain procedures
+
+package require Tcl 8.6
+package require math::linearalgebra
+
+namespace eval cayef::bgain {
+    variable columns   {time rst1 rst2 x v e y2 y1 y0}
+    variable limit_rms 1e-4
+    variable skip      4
+}
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+# ngspice wrdata with wr_singlescale and wr_vecnames: one header line of names,
+# then one row of numbers a time point.
+
+proc cayef::bgain::read_record {path} {
+    variable columns
+    if {![file readable $path]} {
+        error "bgain: no record at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set lines [split [string trimright $text \n] \n]
+    if {[llength $lines] < 2} {
+        error "bgain: $path holds no data"
+    }
+    set header [lindex $lines 0]
+    if {$header ne "" && [string index $text end] ne "\n"} {
+        error "bgain: $path ends inside a line, so it was cut short"
+    }
+    set names [regexp -all -inline {\S+} $header]
+    if {$names ne $columns} {
+        error "bgain: $path has the columns {$names}, not {$columns}"
+    }
+
+    set width [llength $columns]
+    set table [dict create]
+    foreach name $columns { dict set table $name {} }
+    set previous -Inf
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "bgain: $path line $number has [llength $fields] fields, not $width"
+        }
+        foreach name $columns field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
+                error "bgain: $path line $number: '$field' is not a number"
+            }
+            dict lappend table $name [expr {double($field)}]
+        }
+        set time [lindex $fields 0]
+        if {$time < $previous} {
+            error "bgain: $path line $number goes back in time"
+        }
+        set previous $time
+    }
+    return $table
+}
+
+# ------------------------------------------------------------------------------
+# Sampling
+# ------------------------------------------------------------------------------
+
+# Falling crossings of a column through the middle of its swing.
+proc cayef::bgain::falls {table name} {
+    set times  [dict get $table time]
+    set values [dict get $table $name]
+    set high [tcl::mathfunc::max {*}$values]
+    set low  [tcl::mathfunc::min {*}$values]
+    if {$high - $low < 0.5} {
+        error "bgain: $name never switches"
+    }
+    set middle [expr {($high + $low) / 2.0}]
+    set found {}
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set before [lindex $values $i-1]
+        set after  [lindex $values $i]
+        if {$before >= $middle && $after < $middle} {
+            set t0 [lindex $times $i-1]
+            set t1 [lindex $times $i]
+            lappend found [expr {$t0 + ($t1 - $t0) * ($before - $middle) / ($before - $after)}]
+        }
+    }
+    return $found
+}
+
+# Linear interpolation of one column at sorted times.
+proc cayef::bgain::at {table name instants} {
+    set times  [dict get $table time]
+    set values [dict get $table $name]
+    set result {}
+    set i 1
+    set last [expr {[llength $times] - 1}]
+    foreach instant $instants {
+        while {$i < $last && [lindex $times $i] < $instant} { incr i }
+        set t0 [lindex $times $i-1]
+        set t1 [lindex $times $i]
+        set v0 [lindex $values $i-1]
+        set v1 [lindex $values $i]
+        if {$t1 == $t0} {
+            lappend result $v1
+        } else {
+            lappend result [expr {$v0 + ($v1 - $v0) * ($instant - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $result
+}
+
+# Per-cycle samples. X(n) and E(n-1) are held when rst1 falls in cycle n,
+# V(n) when rst2 falls in cycle n, and the code of V(n-1) is registered at the
+# end of phase 1 of cycle n, so it is read when rst2 falls.
+proc cayef::bgain::samples {table} {
+    variable skip
+    set first [falls $table rst1]
+    set second [falls $table rst2]
+
+    set pairs {}
+    foreach t1 $first {
+        set t2 ""
+        foreach candidate $second {
+            if {$candidate > $t1} { set t2 $candidate; break }
+        }
+        if {$t2 eq ""} break
+        lappend pairs $t1 $t2
+    }
+    set t1s {}
+    set t2s {}
+    foreach {t1 t2} $pairs { lappend t1s $t1; lappend t2s $t2 }
+    set count [llength $t1s]
+    if {$count < $skip + 2} {
+        error "bgain: the record holds $count cycles"
+    }
+
+    set x [at $table x $t1s]
+    set e [at $table e $t1s]
+    set v [at $table v $t2s]
+    set codes {}
+    set bits [dict create]
+    set high [tcl::mathfunc::max {*}[dict get $table rst1]]
+    foreach name {y2 y1 y0} {
+        dict set bits $name [at $table $name $t2s]
+    }
+    foreach b2 [dict get $bits y2] b1 [dict get $bits y1] b0 [dict get $bits y0] {
+        set code 0
+        foreach bit [list $b2 $b1 $b0] {
+            set code [expr {2 * $code + ($bit > 0.5 * $high)}]
+        }
+        lappend codes $code
+    }
+
+    # re-index: X(n), V(n), E(n), code(n)
+    set result [dict create X {} V {} E {} code {}]
+    for {set n $skip} {$n < $count - 1} {incr n} {
+        dict lappend result X    [lindex $x $n]
+        dict lappend result Xd   [lindex $x $n-1]
+        dict lappend result V    [lindex $v $n]
+        dict lappend result E    [lindex $e $n+1]
+        dict lappend result Ed1  [lindex $e $n]
+        dict lappend result Ed2  [lindex $e $n-1]
+        dict lappend result code [lindex $codes $n+1]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+proc cayef::bgain::solve {rows target what} {
+    set unknowns [llength [lindex $rows 0]]
+    if {[llength $rows] < $unknowns + 4} {
+        error "bgain: $what fit has [llength $rows] samples for $unknowns unknowns"
+    }
+    set solution [math::linearalgebra::leastSquaresSVD $rows $target]
+    set sum 0.0
+    foreach row $rows value $target {
+        set fitted [math::linearalgebra::dotproduct $row $solution]
+        set sum [expr {$sum + ($value - $fitted) ** 2}]
+    }
+    return [list $solution [expr {sqrt($sum / [llength $rows])}]]
+}
+
+# E(n) = L(code) - GV V(n), one level for each code present, so that unequal
+# DAC units do not leak into GV.
+# V(n) = gX X(n) + gXd X(n-1) - 2 g1 E(n-1) + g2 E(n-2) + cV.
+proc cayef::bgain::fit {samples} {
+    variable limit_rms
+    set codes [lsort -integer -unique [dict get $samples code]]
+    if {[llength $codes] < 3} {
+        error "bgain: only the codes {$codes} occur, so the input is not busy enough"
+    }
+
+    set rows {}
+    foreach code [dict get $samples code] value [dict get $samples V] {
+        set row [list [expr {-$value}]]
+        foreach level $codes { lappend row [expr {$code == $level ? 1.0 : 0.0}] }
+        lappend rows $row
+    }
+    lassign [solve $rows [dict get $samples E] E] solution e_rms
+    set gv [lindex $solution 0]
+    set levels [dict create]
+    foreach level $codes value [lrange $solution 1 end] { dict set levels $level $value }
+
+    set rows {}
+    foreach x [dict get $samples X] xd [dict get $samples Xd] e1 [dict get $samples Ed1] e2 [dict get $samples Ed2] {
+        lappend rows [list $x $xd [expr {-2.0 * $e1}] $e2 1.0]
+    }
+    lassign [solve $rows [dict get $samples V] V] solution v_rms
+    lassign $solution gx gxd g1 g2 cv
+
+    # GY as the slope of the levels against the ideal ones, for the record only
+    set sxx 0.0; set sxy 0.0; set sx 0.0; set sy 0.0
+    dict for {level value} $levels {
+        set ideal [expr {(2 * $level - 7) * 0.075}]
+        set sx  [expr {$sx + $ideal}]
+        set sy  [expr {$sy + $value}]
+        set sxx [expr {$sxx + $ideal * $ideal}]
+        set sxy [expr {$sxy + $ideal * $value}]
+    }
+    set count [dict size $levels]
+    set gy [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
+
+    set result [dict create b [expr {$gv * (2.0 * $g1 - $g2)}] gv $gv gy $gy g1 $g1 g2 $g2 \
+        gx $gx gxd $gxd cv $cv levels $levels e_rms $e_rms v_rms $v_rms \
+        cycles [llength [dict get $samples V]]]
+    if {$e_rms > $limit_rms || $v_rms > $limit_rms} {
+        error [format "bgain: residual E %.3g V rms, V %.3g V rms, over %.3g V rms, so b is not taken" $e_rms $v_rms $limit_rms]
+    }
+    return $result
+}
+
+proc cayef::bgain::measure {path} {
+    return [fit [samples [read_record $path]]]
+}
+
+# ------------------------------------------------------------------------------
+# Worst case
+# ------------------------------------------------------------------------------
+
+# The value farthest from 1; a tie keeps the first.
+proc cayef::bgain::worst {values} {
+    if {[llength $values] == 0} {
+        error "bgain: no values to pick from"
+    }
+    set pick [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "bgain: '$value' is not a number"
+        }
+        if {abs($value - 1.0) > abs($pick - 1.0)} { set pick $value }
+    }
+    return $pick
+}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] != 1} {
+        puts stderr "usage: tclsh tcl/bgain.tcl RECORD"
+        exit 2
+    }
+    if {[catch {cayef::bgain::measure [lindex $::argv 0]} result]} {
+        puts stderr $result
+        exit 1
+    }
+    foreach name {b gv gy g1 g2 gx gxd e_rms v_rms cycles} {
+        puts [format "%s = %.8g" $name [dict get $result $name]]
+    }
+}

@@ -1,0 +1,118 @@
+# ------------------------------------------------------------------------------
+# bgain.test   Tests of the b measurement
+# ------------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib loop_record.tcl]
+source [file join $here .. tcl bgain.tcl]
+
+set scratch [makeDirectory bgain_scratch]
+
+proc record {name args} {
+    loop_record [file join $::scratch $name.txt] {*}$args
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# ------------------------------------------------------------------------------
+# Known ratios
+# ------------------------------------------------------------------------------
+
+test bgain-known-1 {b from GV and the V-stage gains, with GY apart from GV} -body {
+    set result [cayef::bgain::measure [record known -gy 0.9969 -gv 1.0012 -g1 0.9993 -g2 1.0009]]
+    list [near [dict get $result b] [expr {1.0012 * (2 * 0.9993 - 1.0009)}] 2e-6] \
+         [near [dict get $result gv] 1.0012 2e-6] [near [dict get $result gy] 0.9969 2e-6]
+} -result {1 1 1}
+
+test bgain-known-2 {b above 1 with the signal gain off 1} -body {
+    set result [cayef::bgain::measure [record high -gy 1.004 -gv 0.998 -g1 1.006 -g2 1.002 -gx 0.995]]
+    near [dict get $result b] [expr {0.998 * (2 * 1.006 - 1.002)}] 2e-6
+} -result 1
+
+test bgain-delay-1 {an input delayed 0.3 ns against the clock} -body {
+    set result [cayef::bgain::measure [record delayed -gv 1.001 -g1 0.998 -g2 0.999 -delay 0.3e-9]]
+    near [dict get $result b] [expr {1.001 * (2 * 0.998 - 0.999)}] 1e-4
+} -result 1
+
+test bgain-units-1 {unequal DAC units, 0.5 % rms} -body {
+    set units {1.0061 0.9948 1.0023 0.9931 1.0072 0.9987 0.9962}
+    set result [cayef::bgain::measure [record units -gv 1.0005 -g1 1.001 -g2 0.9985 -units $units]]
+    near [dict get $result b] [expr {1.0005 * (2 * 1.001 - 0.9985)}] 2e-6
+} -result 1
+
+test bgain-offsets-1 {offsets in both stages} -body {
+    set result [cayef::bgain::measure [record offsets -gv 0.999 -cv 2e-3 -ce -1.5e-3]]
+    near [dict get $result b] 0.999 2e-6
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Refused records
+# ------------------------------------------------------------------------------
+
+test bgain-residual-1 {1 mV rms on V leaves too large a residual} -body {
+    cayef::bgain::measure [record noisy -noise 1e-3]
+} -returnCodes error -match glob -result {*residual*not taken*}
+
+test bgain-missing-1 {a missing record} -body {
+    cayef::bgain::measure [file join $scratch absent.txt]
+} -returnCodes error -match glob -result {*no record*}
+
+test bgain-truncated-1 {a record cut inside a line} -body {
+    set path [record whole]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set cut [file join $scratch cut.txt]
+    set handle [open $cut w]
+    puts -nonewline $handle [string range $text 0 [expr {[string length $text] / 2 + 7}]]
+    close $handle
+    cayef::bgain::measure $cut
+} -returnCodes error -match glob -result {*cut short*}
+
+test bgain-garbled-1 {a field that is not a number} -body {
+    cayef::bgain::measure [file join $here cases bgain_garbled.txt]
+} -returnCodes error -match glob -result {*is not a number*}
+
+test bgain-garbled-2 {a row with a field missing} -body {
+    cayef::bgain::measure [file join $here cases bgain_short_row.txt]
+} -returnCodes error -match glob -result {*fields, not 9*}
+
+test bgain-garbled-3 {a header with other columns} -body {
+    cayef::bgain::measure [file join $here cases bgain_header.txt]
+} -returnCodes error -match glob -result {*has the columns*}
+
+test bgain-garbled-4 {an empty record} -body {
+    cayef::bgain::measure [file join $here cases bgain_empty.txt]
+} -returnCodes error -match glob -result {*no data*}
+
+test bgain-idle-1 {an input too quiet to exercise the codes} -body {
+    cayef::bgain::measure [record idle -amplitude 0.0]
+} -returnCodes error -match glob -result {*not busy enough*}
+
+# ------------------------------------------------------------------------------
+# Worst case
+# ------------------------------------------------------------------------------
+
+test bgain-worst-1 {worst below 1, in both orders} -body {
+    list [cayef::bgain::worst {1.002 0.995 0.999 1.004}] [cayef::bgain::worst {1.004 0.999 0.995 1.002}]
+} -result {0.995 0.995}
+
+test bgain-worst-2 {worst above 1, in both orders} -body {
+    list [cayef::bgain::worst {0.998 1.006 1.001 0.996}] [cayef::bgain::worst {0.996 1.001 1.006 0.998}]
+} -result {1.006 1.006}
+
+test bgain-worst-3 {no values} -body {
+    cayef::bgain::worst {}
+} -returnCodes error -match glob -result {*no values*}
+
+test bgain-worst-4 {a value that is not a number} -body {
+    cayef::bgain::worst {1.001 x 0.999}
+} -returnCodes error -match glob -result {*not a number*}
+
+removeDirectory bgain_scratch
+cleanupTests
