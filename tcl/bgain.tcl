@@ -6,6 +6,7 @@
 
 package require Tcl 8.6
 package require math::linearalgebra
+source [file join [file dirname [file normalize [info script]]] record.tcl]
 
 namespace eval cayef::bgain {
     variable columns   {time rst1 rst2 x v e y2 y1 y0}
@@ -14,115 +15,24 @@ namespace eval cayef::bgain {
 }
 
 # ------------------------------------------------------------------------------
-# Record
-# ------------------------------------------------------------------------------
-# ngspice wrdata with wr_singlescale and wr_vecnames: one header line of names,
-# then one row of numbers a time point.
-
-proc cayef::bgain::read_record {path} {
-    variable columns
-    if {![file readable $path]} {
-        error "bgain: no record at $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
-    set lines [split [string trimright $text \n] \n]
-    if {[llength $lines] < 2} {
-        error "bgain: $path holds no data"
-    }
-    set header [lindex $lines 0]
-    if {$header ne "" && [string index $text end] ne "\n"} {
-        error "bgain: $path ends inside a line, so it was cut short"
-    }
-    set names [regexp -all -inline {\S+} $header]
-    if {$names ne $columns} {
-        error "bgain: $path has the columns {$names}, not {$columns}"
-    }
-
-    set width [llength $columns]
-    set table [dict create]
-    foreach name $columns { dict set table $name {} }
-    set previous -Inf
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
-            error "bgain: $path line $number has [llength $fields] fields, not $width"
-        }
-        foreach name $columns field $fields {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
-                error "bgain: $path line $number: '$field' is not a number"
-            }
-            dict lappend table $name [expr {double($field)}]
-        }
-        set time [lindex $fields 0]
-        if {$time < $previous} {
-            error "bgain: $path line $number goes back in time"
-        }
-        set previous $time
-    }
-    return $table
-}
-
-# ------------------------------------------------------------------------------
 # Sampling
 # ------------------------------------------------------------------------------
 
-# Falling crossings of a column through the middle of its swing.
-proc cayef::bgain::falls {table name} {
-    set times  [dict get $table time]
-    set values [dict get $table $name]
-    set high [tcl::mathfunc::max {*}$values]
-    set low  [tcl::mathfunc::min {*}$values]
-    if {$high - $low < 0.5} {
-        error "bgain: $name never switches"
-    }
-    set middle [expr {($high + $low) / 2.0}]
-    set found {}
-    for {set i 1} {$i < [llength $values]} {incr i} {
-        set before [lindex $values $i-1]
-        set after  [lindex $values $i]
-        if {$before >= $middle && $after < $middle} {
-            set t0 [lindex $times $i-1]
-            set t1 [lindex $times $i]
-            lappend found [expr {$t0 + ($t1 - $t0) * ($before - $middle) / ($before - $after)}]
-        }
-    }
-    return $found
-}
-
-# Linear interpolation of one column at sorted times.
-proc cayef::bgain::at {table name instants} {
-    set times  [dict get $table time]
-    set values [dict get $table $name]
-    set result {}
-    set i 1
-    set last [expr {[llength $times] - 1}]
-    foreach instant $instants {
-        while {$i < $last && [lindex $times $i] < $instant} { incr i }
-        set t0 [lindex $times $i-1]
-        set t1 [lindex $times $i]
-        set v0 [lindex $values $i-1]
-        set v1 [lindex $values $i]
-        if {$t1 == $t0} {
-            lappend result $v1
-        } else {
-            lappend result [expr {$v0 + ($v1 - $v0) * ($instant - $t0) / ($t1 - $t0)}]
-        }
-    }
-    return $result
+proc cayef::bgain::read_record {path} {
+    variable columns
+    return [cayef::record::read $path $columns]
 }
 
 # Per-cycle samples. X(n) and E(n-1) are held when rst1 falls in cycle n,
 # V(n) when rst2 falls in cycle n, and the code of V(n-1) is registered at the
 # end of phase 1 of cycle n, so it is read when rst2 falls.
-proc cayef::bgain::samples {table} {
+proc cayef::bgain::samples {table {from -Inf} {to Inf}} {
     variable skip
-    set first [falls $table rst1]
-    set second [falls $table rst2]
+    set first {}
+    foreach edge [cayef::record::edges $table rst1 fall] {
+        if {$edge >= $from && $edge <= $to} { lappend first $edge }
+    }
+    set second [cayef::record::edges $table rst2 fall]
 
     set pairs {}
     foreach t1 $first {
@@ -141,22 +51,11 @@ proc cayef::bgain::samples {table} {
         error "bgain: the record holds $count cycles"
     }
 
-    set x [at $table x $t1s]
-    set e [at $table e $t1s]
-    set v [at $table v $t2s]
-    set codes {}
-    set bits [dict create]
+    set x [cayef::record::at $table x $t1s]
+    set e [cayef::record::at $table e $t1s]
+    set v [cayef::record::at $table v $t2s]
     set high [tcl::mathfunc::max {*}[dict get $table rst1]]
-    foreach name {y2 y1 y0} {
-        dict set bits $name [at $table $name $t2s]
-    }
-    foreach b2 [dict get $bits y2] b1 [dict get $bits y1] b0 [dict get $bits y0] {
-        set code 0
-        foreach bit [list $b2 $b1 $b0] {
-            set code [expr {2 * $code + ($bit > 0.5 * $high)}]
-        }
-        lappend codes $code
-    }
+    set codes [cayef::record::codes $table $t2s [expr {0.5 * $high}]]
 
     # re-index: X(n), V(n), E(n), code(n)
     set result [dict create X {} V {} E {} code {}]
@@ -239,8 +138,9 @@ proc cayef::bgain::fit {samples} {
     return $result
 }
 
-proc cayef::bgain::measure {path} {
-    return [fit [samples [read_record $path]]]
+# b of the part of a record between two times, in seconds.
+proc cayef::bgain::measure {path {from -Inf} {to Inf}} {
+    return [fit [samples [read_record $path] $from $to]]
 }
 
 # ------------------------------------------------------------------------------

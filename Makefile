@@ -1,0 +1,37 @@
+# ------------------------------------------------------------------------------
+# Makefile   CAYEF build, run and check targets
+# ------------------------------------------------------------------------------
+
+XDC    ?= 0.1
+export TMPDIR ?= /tmp
+
+.PHONY: all sequencer sequencer-update run test mutants signoff check clean
+
+all: sequencer
+
+# sequencer gate netlist
+sequencer:
+	yosys -q -c scripts/synth_sequencer.tcl
+	tclsh scripts/gate2spice.tcl build/sequencer/cayef_sequencer.json cayef_sequencer build/sequencer/cayef_sequencer.spice
+
+sequencer-update: sequencer
+	cp build/sequencer/cayef_sequencer.spice spice/cayef_sequencer.spice
+
+# whole-modulator transient at tt
+run:
+	tclsh scripts/run_modulator.tcl $(XDC)
+
+# b measurement tests and their planted bugs
+test:
+	tclsh tests/all.tcl
+	tclsh tests/mutants.tcl
+
+# every configuration in signoff/
+signoff: sequencer
+	tclsh scripts/signoff_all.tcl
+
+check: sequencer
+	tclsh scripts/check.tcl
+
+clean:
+	rm -rf build

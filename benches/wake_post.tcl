@@ -1,0 +1,21 @@
+# ------------------------------------------------------------------------------
+# wake_post.tcl   DC error of the first 64 outputs after ready
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] .. tcl dcmean.tcl]
+
+set path [file join $::env(SIGNOFF_DIR) wake_record.txt]
+set table [cayef::record::read $path {time clk ready y2 y1 y0}]
+set ready [lindex [cayef::record::edges $table ready rise] 0]
+if {$ready eq ""} {
+    puts stderr "wake_post: ready never rises"
+    exit 1
+}
+set high [tcl::mathfunc::max {*}[dict get $table clk]]
+set instants {}
+foreach edge [cayef::record::edges $table clk rise] {
+    if {$edge > $ready} { lappend instants $edge }
+}
+set codes [cayef::record::codes $table $instants [expr {0.5 * $high}]]
+puts "codes: [lrange $codes 0 63]"
+puts [format "error_pct = %.4f" [cayef::dcmean::error_pct $codes $::env(SIGNOFF_XDC)]]

@@ -1,0 +1,80 @@
+==================
+CAYEF design notes
+==================
+
+1. Design failures
+==================
+
+Each failure met while the first cut was designed is kept here with its cause
+and fix, so the same trap is not walked into twice. Figures are from the
+schematic, in the block benches named.
+
+1.1 OTA and bias
+----------------
+
+PMOS cascode bias collapsed
+   The cascode gate sat at 0.02 V and A0 was 59 dB. The diode that sets it
+   (W 1, L 4) was far too weak for its current. It is now W 1.2, L 0.5, which
+   gives about 1.42 V source to gate.
+
+Fold node near the rail
+   The fold node sat at 1.69 V and the PMOS current sources were in triode. The
+   bias-branch cascode had been scaled by the current-source ratio, not the
+   cascode ratio, so it ran at three times the current density. It is now
+   scaled to 20/70 of the output cascode.
+
+A0 of 56 to 61 dB
+   The PMOS current sources had only 0.16 to 0.19 V across them. They were
+   widened (W 300, L 0.5), the fold node was set 0.27 V below vdd, the cascode
+   current was cut to 70 uA, and the NMOS side went to L 1. A0 is now 72 dB at
+   tt, ss_cold and ff_hot (open-loop characterisation deck, not committed).
+
+OTA current after ibias stopped
+   The node that drives 2.5 pF of PMOS gates floated when ibias fell to zero,
+   and decayed only through subthreshold current. A small sense of ibias now
+   pulls that node to vdd, and the bias block pulls ib1 and ib2 to vss while
+   en is low.
+
+Bias start-up of 941 ns in the first bench
+   That bench held phase 1 static, so the CMFB never refreshed and the OTA
+   outputs drifted near 1.7 V. The bias bench now runs the 40 MHz phases
+   through kit inverters.
+
+1.2 Array and clock generator
+-----------------------------
+
+Standard-vt transmission gates nearly off
+   At 0.9 V from a 1.62 V supply the body effect raised Vth to about the gate
+   drive. Signal switches use nfet_01v8_lvt (L 0.5) with pfet_01v8_lvt
+   (L 0.35), at about 5.6 kohm um at tt and 18 kohm um at ss_cold.
+
+DAC sign inverted
+   E came out as -Y - V and the loop ran away, because the DAC bottom plates
+   move in the E-stage transfer phase, which inverts them. The unit switched by
+   dhp and dlp now has its top plate on s2n.
+
+Comparator clock early
+   ckcmp rose 0.1 ns before rst2 fell because its path had fewer stages. It
+   is now taken from the rst2 line through a nor2 with the enable.
+
+Early-edge lead of 0.16 ns
+   clkdlybuf4s25_1 gave too little delay. dlygate4sd3_1, whose delay moves less
+   over the corners, is used instead.
+
+p1d delay of 0.68 ns and non-overlap of 0.44 ns
+   A third delay gate was added on p1d, and one buf_1 ahead of each
+   early-phase buffer.
+
+1.3 Whole modulator
+-------------------
+
+Run time of the first whole-modulator deck
+   The first dc deck took about 34 CPU seconds a cycle, because its 50 ps
+   print step capped the time step and the SPARSE solver was used. KLU, device
+   bypass and a 0.5 ns step cap brought a cycle to about 6 s
+   (doc/simulation_cost.rst).
+
+Power measure voided
+   A ``.meas ... param`` line that used the supply parameter failed to put its
+   value back into the deck ("insertnumber: fails"), and the row would have
+   been voided. Power is now computed in the control section.

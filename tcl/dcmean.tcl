@@ -1,0 +1,52 @@
+# ------------------------------------------------------------------------------
+# dcmean.tcl   Triangular-weighted DC mean of output codes
+# ------------------------------------------------------------------------------
+
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] record.tcl]
+
+namespace eval cayef::dcmean {
+    variable lsb        0.15
+    variable full_scale 1.2
+    variable window     64
+}
+
+# Output level of code m, differential volts.
+proc cayef::dcmean::level {code} {
+    variable lsb
+    return [expr {(2 * $code - 7) * $lsb / 2.0}]
+}
+
+# Mean of the first 64 codes under a triangle of weights 1 .. 32 32 .. 1,
+# which cancels the second-order shaped error but for its ends.
+proc cayef::dcmean::mean {codes} {
+    variable window
+    if {[llength $codes] < $window} {
+        error "dcmean: [llength $codes] outputs, fewer than $window"
+    }
+    set sum 0.0
+    set weights 0.0
+    for {set k 0} {$k < $window} {incr k} {
+        set weight [expr {min($k + 1, $window - $k)}]
+        set sum [expr {$sum + $weight * [level [lindex $codes $k]]}]
+        set weights [expr {$weights + $weight}]
+    }
+    return [expr {$sum / $weights}]
+}
+
+proc cayef::dcmean::error_pct {codes xdc} {
+    variable full_scale
+    return [expr {100.0 * abs([mean $codes] - $xdc) / $full_scale}]
+}
+
+# Codes of a bench record (time clk y2 y1 y0), read at the rising clock edges
+# after the first 'from' seconds; the register changes near the falling edge.
+proc cayef::dcmean::record_codes {path from} {
+    set table [cayef::record::read $path {time clk y2 y1 y0}]
+    set high [tcl::mathfunc::max {*}[dict get $table clk]]
+    set instants {}
+    foreach edge [cayef::record::edges $table clk rise] {
+        if {$edge >= $from} { lappend instants $edge }
+    }
+    return [cayef::record::codes $table $instants [expr {0.5 * $high}]]
+}
