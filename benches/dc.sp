@@ -52,6 +52,7 @@ Xl0 y0 vss vss vdd vdd nc0 sky130_fd_sc_hd__inv_1
 set wr_singlescale
 set wr_vecnames
 run
+rusage time
 
 * power over the last 64 cycles
 meas tran vsupply avg v(vdd) from=0 to=1n
@@ -67,6 +68,8 @@ let y2 = v(y2)
 let y1 = v(y1)
 let y0 = v(y0)
 wrdata dc_record.txt clk y2 y1 y0
+* the netlist's own analysis is not run again in batch mode
+quit
 .endc
 
 .end

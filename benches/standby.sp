@@ -13,9 +13,11 @@
 * supply ramp with pd high, as the datasheet asks
 Vdd  vdd 0 pwl(0 0 {tramp} {vdd})
 Vss  vss 0 0
-Vrefp refp_s 0 1.2
+* references come up with the supply; refp ahead of vdd forward-biases the
+* wells of the refp switches
+Vrefp refp_s 0 pwl(0 0 {tramp} 1.2)
 Rrefp refp_s refp 50
-Vrefn refn_s 0 0.6
+Vrefn refn_s 0 pwl(0 0 {tramp} 0.6)
 Rrefn refn_s refn 50
 Vinp inp_s 0 0.9
 Rinp inp_s inp 50

@@ -103,13 +103,14 @@ set wr_vecnames
 run
 let rst1 = v(xcore.rst1)
 let rst2 = v(xcore.rst2)
-let x = v(xcore.xarray.$::x_plus) - v(xcore.xarray.$::x_minus)
-let v = v(xcore.vop) - v(xcore.von)
-let e = v(xcore.eop) - v(xcore.eon)
+let xs = v(xcore.xarray.$::x_plus) - v(xcore.xarray.$::x_minus)
+let vs = v(xcore.vop) - v(xcore.von)
+let es = v(xcore.eop) - v(xcore.eon)
 let y2 = v(y2)
 let y1 = v(y1)
 let y0 = v(y0)
-wrdata [file join $folder $name.txt] rst1 rst2 x v e y2 y1 y0
+wrdata [file join $folder $name.txt] rst1 rst2 xs vs es y2 y1 y0
+quit
 .endc
 .end"
     set handle [open [file join $folder $name.sp] w]

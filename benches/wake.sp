@@ -14,9 +14,11 @@
 * supply ramp, references and input
 Vdd  vdd 0 pwl(0 0 {tramp} {vdd})
 Vss  vss 0 0
-Vrefp refp_s 0 1.2
+* references come up with the supply; refp ahead of vdd forward-biases the
+* wells of the refp switches
+Vrefp refp_s 0 pwl(0 0 {tramp} 1.2)
 Rrefp refp_s refp 50
-Vrefn refn_s 0 0.6
+Vrefn refn_s 0 pwl(0 0 {tramp} 0.6)
 Rrefn refn_s refn 50
 Vinp inp_s 0 {0.9 + xdc / 2}
 Rinp inp_s inp 50
@@ -58,12 +60,15 @@ Xlr ready vss vss vdd vdd ncr sky130_fd_sc_hd__inv_1
 set wr_singlescale
 set wr_vecnames
 run
+rusage time
 let clk = v(clk)
 let ready = v(ready)
 let y2 = v(y2)
 let y1 = v(y1)
 let y0 = v(y0)
 wrdata wake_record.txt clk ready y2 y1 y0
+* the netlist's own analysis is not run again in batch mode
+quit
 .endc
 
 .end

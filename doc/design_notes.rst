@@ -78,3 +78,15 @@ Power measure voided
    A ``.meas ... param`` line that used the supply parameter failed to put its
    value back into the deck ("insertnumber: fails"), and the row would have
    been voided. Power is now computed in the control section.
+
+Transient run twice
+   With ``.meas`` lines in the netlist and a ``.control`` section that runs
+   the analysis, ngspice in batch mode ran the whole transient a second time
+   after the control section, doubling the wake bench's time. Every control
+   section now ends with ``quit``.
+
+References ahead of the supply
+   In the first wake run refp stood at 1.2 V while vdd was still 0, and 3.6 mA
+   flowed from refp into the macro through the wells of the refp switches.
+   The wake and standby benches now ramp the references with the supply, and
+   the datasheet must say that refp may not exceed vdd.

@@ -9,7 +9,7 @@ package require math::linearalgebra
 source [file join [file dirname [file normalize [info script]]] record.tcl]
 
 namespace eval cayef::bgain {
-    variable columns   {time rst1 rst2 x v e y2 y1 y0}
+    variable columns   {time rst1 rst2 xs vs es y2 y1 y0}
     variable limit_rms 1e-4
     variable skip      4
 }
@@ -51,9 +51,9 @@ proc cayef::bgain::samples {table {from -Inf} {to Inf}} {
         error "bgain: the record holds $count cycles"
     }
 
-    set x [cayef::record::at $table x $t1s]
-    set e [cayef::record::at $table e $t1s]
-    set v [cayef::record::at $table v $t2s]
+    set x [cayef::record::at $table xs $t1s]
+    set e [cayef::record::at $table es $t1s]
+    set v [cayef::record::at $table vs $t2s]
     set high [tcl::mathfunc::max {*}[dict get $table rst1]]
     set codes [cayef::record::codes $table $t2s [expr {0.5 * $high}]]
 

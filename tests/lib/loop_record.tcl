@@ -59,7 +59,7 @@ proc loop_record {path args} {
     }
 
     set handle [open $path w]
-    puts $handle "time rst1 rst2 x v e y2 y1 y0"
+    puts $handle "time rst1 rst2 xs vs es y2 y1 y0"
     # row k of a cycle is at k x 0.25 ns, so the instants fall between rows
     set per_cycle [expr {int(round($period / $step))}]
     set rows [expr {$cycles * $per_cycle}]
