@@ -50,6 +50,12 @@ test bgain-offsets-1 {offsets in both stages} -body {
     near [dict get $result b] 0.999 2e-6
 } -result 1
 
+test bgain-window-1 {a window of the record, as the trim bench takes its halves} -body {
+    set path [record window -gv 1.002 -g1 0.997 -g2 1.001 -cycles 80]
+    set result [cayef::bgain::measure $path 1000e-9 1900e-9]
+    list [near [dict get $result b] [expr {1.002 * (2 * 0.997 - 1.001)}] 2e-6] [dict get $result cycles]
+} -result {1 31}
+
 # ------------------------------------------------------------------------------
 # Refused records
 # ------------------------------------------------------------------------------
