@@ -14,7 +14,7 @@ XB1  vbp   ibias vss  vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 
 XB5  vbpc  ibias vss  vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2   ; 20 uA into the cascode gate diode
 
 * wide-swing PMOS reference
-XB2  pmid  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=46 l=1 nf=2 ad=6.67 as=13.3 pd=46.6 ps=93.2   ; 1/13 of XP1 at the same drain voltage
+XB2  pmid  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=23 l=0.5 nf=2 ad=3.33 as=6.67 pd=23.6 ps=47.2   ; 1/13 of XP1 at the same drain voltage
 XB3  vbp   vbpc pmid vdd sky130_fd_pr__pfet_01v8 w=18.3 l=0.5 nf=2 ad=2.65 as=5.31 pd=18.9 ps=37.8   ; 20/70 of XPC1, same current density
 * PMOS cascode gate
 XB4  vbpc  vbpc vdd  vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98   ; Vsg about 1.42 V puts foldn 0.27 V below vdd at tt
@@ -28,36 +28,36 @@ XB11 live  vbq  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.1
 XB12 vbp   live vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; off while live is high, l 0.5 to leak little
 
 * NMOS cascode gate
-XB6  vbnc  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=46 l=1 nf=2 ad=6.67 as=13.3 pd=46.6 ps=93.2   ; 20 uA copy of the PMOS reference
+XB6  vbnc  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=23 l=0.5 nf=2 ad=3.33 as=6.67 pd=23.6 ps=47.2   ; 20 uA copy of the PMOS reference
 XB7  vbnc  vbnc vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; long diode, holds the sinks near 0.3 V
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
 * ------------------------------------------------------------------------------
 
-XT   tail  ibias vss  vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=36 ad=52.2 as=55.1 pd=370 ps=391   ; 20x XB0, 400 uA, 0.25 V tail at 0.9 V input and tt
-XI1  foldn inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.7 nf=16 ad=13.9 as=15.7 pd=101 ps=113   ; gm/Id about 14, 2.6 mS at 190 uA, l 0.7 for output resistance
-XI2  foldp inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.7 nf=16 ad=13.9 as=15.7 pd=101 ps=113   ; same as XI1
+XT   tail  ibias vss  vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=247 ps=268   ; 20x XB0, 400 uA, 0.25 V tail at 0.9 V input and tt
+XI1  foldn inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.7 nf=12 ad=8.7 as=10.1 pd=63.5 ps=74.1   ; gm/Id about 14, 2.6 mS at 190 uA, l 0.7 for output resistance
+XI2  foldp inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.7 nf=12 ad=8.7 as=10.1 pd=63.5 ps=74.1   ; same as XI1
 
 * ------------------------------------------------------------------------------
 * Folded cascode
 * ------------------------------------------------------------------------------
 
 * current sources
-XP1  foldn vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1380 l=1 nf=60 ad=200 as=207 pd=1.4e+03 ps=1.44e+03   ; 260 uA, vdsat 0.12 V for the swing at ss_cold
-XP2  foldp vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1380 l=1 nf=60 ad=200 as=207 pd=1.4e+03 ps=1.44e+03   ; same as XP1
+XP1  foldn vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=20 ad=43.5 as=47.8 pd=306 ps=336   ; 260 uA, vdsat 0.12 V for the swing at ss_cold
+XP2  foldp vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=20 ad=43.5 as=47.8 pd=306 ps=336   ; same as XP1
 
 * PMOS cascodes
-XPC1 outn  vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=276 l=0.5 nf=12 ad=40 as=46.7 pd=279 ps=326   ; 70 uA, l 0.5 keeps foldn light for the second pole
-XPC2 outp  vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=276 l=0.5 nf=12 ad=40 as=46.7 pd=279 ps=326   ; same as XPC1
+XPC1 outn  vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.9 pd=65.2 ps=97.7   ; 70 uA, l 0.5 keeps foldn light for the second pole
+XPC2 outp  vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.9 pd=65.2 ps=97.7   ; same as XPC1
 
 * NMOS cascodes
-XNC1 outn  vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=172 l=1 nf=16 ad=24.9 as=28.1 pd=177 ps=199   ; 70 uA, l 1 for gm ro near 100
-XNC2 outp  vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=172 l=1 nf=16 ad=24.9 as=28.1 pd=177 ps=199   ; same as XNC1
+XNC1 outn  vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7   ; 70 uA, l 1 for gm ro near 100
+XNC2 outp  vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7   ; same as XNC1
 
 * sinks on the CMFB control
-XS1  sinkn cmfb vss  vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=30 ad=26.1 as=27.8 pd=189 ps=201   ; 3.5x XB0, 70 uA, l 1 for output resistance
-XS2  sinkp cmfb vss  vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=30 ad=26.1 as=27.8 pd=189 ps=201   ; same as XS1
+XS1  sinkn cmfb vss  vss sky130_fd_pr__nfet_01v8 w=42 l=1 nf=6 ad=6.09 as=8.12 pd=43.7 ps=58.3   ; 3.5x XB0, 70 uA, l 1 for output resistance
+XS2  sinkp cmfb vss  vss sky130_fd_pr__nfet_01v8 w=42 l=1 nf=6 ad=6.09 as=8.12 pd=43.7 ps=58.3   ; same as XS1
 
 * ------------------------------------------------------------------------------
 * Switched-capacitor CMFB
