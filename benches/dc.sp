@@ -7,7 +7,7 @@
 .include ../spice/cayef_quantizer.spice
 
 .param xdc=0.04
-.param tclk=25n cycles=72
+.param tclk=25n cycles=104
 
 * supply and references
 Vdd  vdd 0 {vdd}
@@ -29,6 +29,8 @@ Xgate vss clk_pin vss vss vdd vdd clk sky130_fd_sc_hd__and2b_1
 Vss vss 0 0
 
 * sequencer outputs held as after wake-up, S/H reset for four cycles
+* The CMFB starts from a floating operating point and takes up to about 30
+* cycles to bring the outputs in, so the 64 outputs start at cycle 40.
 Xtie vss vss vdd vdd high low sky130_fd_sc_hd__conb_1
 Vshr shr_s 0 pwl(0 {vdd} {4 * tclk + 0.3n} {vdd} {4 * tclk + 0.5n} 0)
 Rshr shr_s shr_pin 50
@@ -56,9 +58,9 @@ rusage time
 
 * power over the last 64 cycles
 meas tran vsupply avg v(vdd) from=0 to=1n
-meas tran idd avg i(vdd) from=200n to=1800n
-meas tran irefp avg i(vrefp) from=200n to=1800n
-meas tran irefn avg i(vrefn) from=200n to=1800n
+meas tran idd avg i(vdd) from=1000n to=2600n
+meas tran irefp avg i(vrefp) from=1000n to=2600n
+meas tran irefn avg i(vrefn) from=1000n to=2600n
 let power_mw = -1e3 * (vsupply * idd + 1.2 * irefp + 0.6 * irefn)
 print power_mw
 

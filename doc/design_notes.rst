@@ -90,3 +90,36 @@ References ahead of the supply
    flowed from refp into the macro through the wells of the refp switches.
    The wake and standby benches now ramp the references with the supply, and
    the datasheet must say that refp may not exceed vdd.
+
+Slow settling tail of both stages
+   In a tt transient with a busy input, V still moves 3 to 7 mV in the last
+   2 ns of phase 2 and E 4 to 10 mV in the last 2 ns of phase 1, with a time
+   constant of about 2 ns after a slewing start. The b fit then refuses the
+   record (V residual 2.3 mV rms against 0.1 mV). A second OTA pass (tail
+   600 uA, gm 4.1 mS, output branches 300 uA, 1.28 mA an OTA, A0 72 dB)
+   raised the loop crossovers only 25 to 35 % and halved the tail, and the time
+   constant stayed near 2 ns, so the tail is not set by the OTA's gm. The loop
+   gain falls at 20 dB a decade up to about 30 MHz and then flattens, which
+   points at a pole-zero pair in the switch and capacitor network. That pass
+   also met a false operating point at ff_hot in its open-loop deck (the
+   release devices XB8 to XB12 leave the output stage off) and was not taken.
+   The cause of the tail is open, and the trim rows stay pending on it.
+
+Overload after the S/H reset
+   The SC CMFB has no DC path, so the operating point leaves its control node
+   low and both OTAs' outputs near vdd. The refresh capacitors then move the
+   control node by only about a tenth of the way each cycle, and while shr
+   holds the autozero the common mode stays at 1.6 to 1.7 V. For 5 to 30
+   cycles after shr falls the loop overloads (output codes alternating 7 and
+   0) before it converges, and a dc run that began its 64 outputs at cycle 8
+   read 0.89 % FS at tt (``make run XDC=0.1``) where the same circuit had read
+   0.13 % in the sign-off run. The dc bench now starts its outputs at cycle
+   40. The fix belongs in the CMFB (a defined start for its control node) and
+   is open; the wake bench, which runs the real sequence, shows the recovery.
+
+Dead zone at ss_cold
+   At ss_cold the dc runs settle on one constant code (3 for an input of
+   -0.09 V), so the error is 1.2 % FS. A constant code means that the error
+   feedback has lost gain: the lvt transmission gates have about 18 kohm um
+   there, so Ron C of the 480 fF C2E branch is about 2.9 ns against an 11 ns
+   phase. Wider switches or boosted gates are the next step at that corner.

@@ -55,7 +55,7 @@ set handle [open [file join $work .spiceinit] w]
 puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
 close $handle
 
-puts "run_modulator: simulating 72 cycles at tt, this takes a few minutes"
+puts "run_modulator: simulating 104 cycles at tt, this takes a few minutes"
 set ::env(SPICE_USERINIT_DIR) $work
 set start [clock milliseconds]
 cd $work
@@ -69,7 +69,7 @@ set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 set codes [cayef::dcmean::record_codes [file join $work dc_record.txt] 0]
 puts "input     : $xdc V differential"
 puts "codes     : $codes"
-set settled [lrange $codes 8 end]
-puts [format "mean      : %.5f V over 64 outputs from cycle 8, triangular weights" [cayef::dcmean::mean $settled]]
+set settled [lrange $codes 40 end]
+puts [format "mean      : %.5f V over 64 outputs from cycle 40, triangular weights" [cayef::dcmean::mean $settled]]
 puts [format "error     : %.3f %% FS" [cayef::dcmean::error_pct $settled $xdc]]
 puts [format "wall time : %.1f s" $seconds]
