@@ -5,7 +5,7 @@
 XDC    ?= 0.1
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer sequencer-update run test mutants signoff check clean
+.PHONY: all sequencer sequencer-update run draws test signoff check clean
 
 all: sequencer
 
@@ -20,6 +20,10 @@ sequencer-update: sequencer
 # whole-modulator transient at tt
 run:
 	tclsh scripts/run_modulator.tcl $(XDC)
+
+# mismatch draw under a sign-off header and its typical copy (HEADER=path)
+draws:
+	tclsh scripts/mismatch_draw.tcl $(HEADER)
 
 # b measurement tests and their planted bugs
 test:
