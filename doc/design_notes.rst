@@ -123,3 +123,26 @@ Dead zone at ss_cold
    feedback has lost gain: the lvt transmission gates have about 18 kohm um
    there, so Ron C of the 480 fF C2E branch is about 2.9 ns against an 11 ns
    phase. Wider switches or boosted gates are the next step at that corner.
+
+Comparator decisions on numerical noise
+   At ngspice's default truncation tolerance one time step could span the
+   roughly 100 ps tail discharge of a StrongARM, and the latch then resolved on
+   numerical noise, 100 to 165 mV from its threshold. The comparator and
+   quantizer block benches run with ``trtol=1``, checked against a fixed 10 ps
+   step. The whole-modulator decks keep the default to hold their run time: a
+   wrong decision there is a quantizer error that E carries and the loop
+   shapes, so the DC figures stand, but they are no check of the comparators.
+
+Defined start of the CMFB control node, first attempt
+   A long nfet_01v8 (0.42/20, gate at vdd, about 0.5 Mohm at tt) from the CMFB
+   control node to the ibias diode gave the operating point a defined common
+   mode, and at tt the loop then settled within about 8 cycles of the S/H
+   reset instead of 5 to 30 (dc bench, commit 17a13ba). At ss_cold the device
+   is nearly off (Vgs 0.87 V against a threshold raised by cold and body
+   effect), the control node was left without any DC path, and the operating
+   point failed outright ("singular matrix" at xota2.cmfb). Such a resistor
+   also carries current whenever the SC loop balances away from the ibias
+   voltage, which costs common-mode accuracy unless T/(R Cs) is small. The
+   change was taken out; a switch that ties the node to the diode only while
+   the bias starts, or a resistor of several Mohm that conducts at every
+   corner, is the next try.

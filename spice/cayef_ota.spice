@@ -63,13 +63,6 @@ XS2  sinkp cmfb vss  vss sky130_fd_pr__nfet_01v8 w=42 l=1 nf=6 ad=6.09 as=8.12 p
 * Switched-capacitor CMFB
 * ------------------------------------------------------------------------------
 
-* start of the control node
-* The SC loop alone leaves cmfb floating at the operating point and while the
-* clocks are stopped, so the outputs start near vdd. This long device ties it
-* to the ibias diode, its value at balance, so it carries no current once the
-* loop has settled. About 0.5 Mohm against 150 fF, slower than three cycles.
-XRS  cmfb  vdd  ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; about 0.5 Mohm at tt, the longest binned length
-
 * sense capacitors
 XCC1 outp  cmfb sky130_fd_pr__cap_mim_m3_1 w=4 l=4   ; about 35 fF
 XCC2 outn  cmfb sky130_fd_pr__cap_mim_m3_1 w=4 l=4   ; same as XCC1
