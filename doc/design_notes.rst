@@ -119,10 +119,12 @@ Overload after the S/H reset
 
 Dead zone at ss_cold
    At ss_cold the dc runs settle on one constant code (3 for an input of
-   -0.09 V), so the error is 1.2 % FS. A constant code means that the error
-   feedback has lost gain: the lvt transmission gates have about 18 kohm um
-   there, so Ron C of the 480 fF C2E branch is about 2.9 ns against an 11 ns
-   phase. Wider switches or boosted gates are the next step at that corner.
+   -0.09 V), so the error is 1.25 % FS (CI run of commit b819be6). A constant
+   code means that the error feedback has lost gain. The lvt transmission
+   gates have about 18 kohm um there, so Ron C of the 480 fF C2E branch is
+   about 1.4 ns against an 11 ns phase, which alone does not explain it; OTA
+   headroom at 1.62 V and the comparator timing at ss_cold are the other
+   suspects. The cause is not found yet.
 
 Comparator decisions on numerical noise
    At ngspice's default truncation tolerance one time step could span the

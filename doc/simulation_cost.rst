@@ -26,7 +26,7 @@ the analysis time that ``rusage time`` reports, including the operating point.
    * - Same deck, 8 cycles, hand run
      - KLU and device bypass, 0.5 ns step cap
      - 9.1
-   * - ``signoff run signoff/cayef.toml``, dc bench, 12 runs of 72 cycles, six at once
+   * - Full run of commit 8c135a1, dc bench, 12 runs of 72 cycles, six at once
      - KLU and device bypass, 0.5 ns step cap
      - 3.5 to 4.1 (mean 3.9)
 
@@ -39,4 +39,46 @@ about 600 s at tt (5 s a cycle) in ``signoff sim signoff/cayef.toml wake
 2. Run counts and CI time
 =========================
 
-CI_TABLE
+The benches run the counts below in one CI run. The cycles are whole
+modulator cycles of 25 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Cycles a run
+     - CPU in the CI run of commit b819be6
+   * - dc (dc_typical, dc, active_power)
+     - 12
+     - 104
+     - 525 to 750 s a run
+   * - wake
+     - 3
+     - 120, with the sequencer
+     - 490 to 520 s a run
+   * - standby
+     - 1 (ff_hot)
+     - 48
+     - short
+   * - trim
+     - 24 (8 samples at 3 corners)
+     - 72 for the tt search; the corner run (38 or 72) is not reached while the fit refuses the record
+     - 410 to 750 s of wall time a run, from the file times
+   * - loop, bias
+     - 3 each
+     - AC, and a 3 us start-up transient
+     - under a minute a run
+
+The CI run of commit b819be6 (``bash .ci/run`` on a clean clone, 8 cores,
+2026-12-19) took 50 min 15 s of wall time and 271 CPU minutes. For about 35
+of those minutes another full sign-off run shared the cores, so the run alone
+is estimated at about 35 to 40 minutes. That is over the 30 minute aim and
+well under the 120 minute limit. The trim bench takes about half of it, and
+its counts are fixed by the specification (8 samples at every corner) and by
+the fit (30 cycles a code after 8 of settling). Once the fit accepts the
+records, the corner runs add about 24 x 72 cycles, or about 15 minutes on 8
+cores; the tt runs already reuse the search for code 1000. The dc bench
+starts its 64 outputs at cycle 40 because of the start-up overload in the
+design notes, which costs about 3 minutes a CI run until the CMFB start is
+mended.
