@@ -11,11 +11,6 @@ if {$ready eq ""} {
     puts stderr "wake_post: ready never rises"
     exit 1
 }
-set high [tcl::mathfunc::max {*}[dict get $table clk]]
-set instants {}
-foreach edge [cayef::record::edges $table clk rise] {
-    if {$edge > $ready} { lappend instants $edge }
-}
-set codes [cayef::record::codes $table $instants [expr {0.5 * $high}]]
+set codes [cayef::dcmean::codes_after $table $ready]
 puts "codes: [lrange $codes 0 63]"
 puts [format "error_pct = %.4f" [cayef::dcmean::error_pct $codes $::env(SIGNOFF_XDC)]]

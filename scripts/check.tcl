@@ -6,7 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 set steps {
-    {b measurement tests}      {tclsh tests/all.tcl}
+    {measurement tests}         {tclsh tests/all.tcl}
     {planted bugs in the tests} {tclsh tests/mutants.tcl}
     {sign-off}                  {tclsh scripts/signoff_all.tcl}
 }

@@ -39,14 +39,17 @@ proc cayef::dcmean::error_pct {codes xdc} {
     return [expr {100.0 * abs([mean $codes] - $xdc) / $full_scale}]
 }
 
-# Codes of a bench record (time clk y2 y1 y0), read at the rising clock edges
-# after the first 'from' seconds; the register changes near the falling edge.
-proc cayef::dcmean::record_codes {path from} {
-    set table [cayef::record::read $path {time clk y2 y1 y0}]
+# Codes of a record read at the rising clock edges after 'from' seconds; the
+# output register changes near the falling edge.
+proc cayef::dcmean::codes_after {table from} {
     set high [tcl::mathfunc::max {*}[dict get $table clk]]
     set instants {}
     foreach edge [cayef::record::edges $table clk rise] {
-        if {$edge >= $from} { lappend instants $edge }
+        if {$edge > $from} { lappend instants $edge }
     }
     return [cayef::record::codes $table $instants [expr {0.5 * $high}]]
+}
+
+proc cayef::dcmean::record_codes {path from} {
+    return [codes_after [cayef::record::read $path {time clk y2 y1 y0}] $from]
 }

@@ -138,8 +138,9 @@ the output codes for a DC input (XDC, differential volts):
 
     make run XDC=0.1
 
-The test command runs the b-measurement tests, the planted bugs that they
-must catch, and `signoff run` on every configuration in `signoff/`, and then
+The test command runs the tests of the b measurement, the DC mean and the
+typical header, the planted bugs in tests/mutants/ that those tests must
+catch, and `signoff run` on every configuration in `signoff/`, and then
 prints `signoff/pending`:
 
     make check
@@ -158,5 +159,5 @@ committed `spice/cayef_sequencer.spice`.
 | tcl/ | Product code: b measurement, record reading, DC mean, typical header |
 | scripts/ | Synthesis, gate-netlist writer, run and check drivers |
 | signoff/ | Configuration, locked limits, pending list |
-| tests/ | tcltest files, cases, planted bugs of the b measurement |
-| doc/ | Design review, design notes, simulation cost |
+| tests/ | tcltest files, their cases, and planted bugs that the tests must catch |
+| doc/ | Design review, design notes, simulation cost, mismatch draws of the trim search |
