@@ -138,6 +138,11 @@ the output codes for a DC input (XDC, differential volts):
 
     make run XDC=0.1
 
+On a fresh clone of commit cce0cfb, with an empty HOME, this printed 104
+output codes, settling after the S/H reset to mostly 4 with a 5 about every
+fifth cycle, a triangular mean of 0.10014 V over the 64 codes from cycle 40,
+and an error of 0.012 % FS, in 413 s of wall time (schematic, tt).
+
 The test command runs the tests of the b measurement, the DC mean and the
 typical header, the planted bugs in tests/mutants/ that those tests must
 catch, and `signoff run` on every configuration in `signoff/`, and then
