@@ -74,11 +74,13 @@ The CI run of commit cce0cfb (``bash .ci/run`` on a clean clone with an
 empty HOME, 8 cores, nothing else running, 2026-12-19) took 28 min 31 s of
 wall time and 206 CPU minutes, inside the 30 minute aim. An earlier CI run of
 commit b819be6, with the same circuits and benches, took 50 min 15 s while
-another full sign-off run shared the cores for about 35 minutes. The trim bench takes about half of the CPU time, and its counts are fixed by the specification (8 samples at every corner) and by
-the fit (30 cycles a code after 8 of settling). Once the fit accepts the
-records, the corner runs add about 24 x 72 cycles, or about 15 minutes on 8
-cores, which takes CI past the 30 minute aim; the tt runs already reuse the
-search for code 1000. The dc bench
-starts its 64 outputs at cycle 40 because of the start-up overload in the
-design notes, which costs about 3 minutes a CI run until the CMFB start is
-mended.
+another full sign-off run shared the cores for about 35 minutes.
+
+The trim bench takes about half of the CPU time. Its counts are fixed by the
+specification (8 samples at every corner) and by the fit (30 cycles a code
+after 8 of settling). Once the fit accepts the records, the corner runs add
+about 24 x 72 cycles, or about 15 minutes on 8 cores, which takes CI past the
+30 minute aim; the tt runs already reuse the search for code 1000. The dc
+bench starts its 64 outputs at cycle 40 because of the start-up overload in
+the design notes, which costs about 3 minutes a CI run until the CMFB start
+is mended.
