@@ -7,7 +7,9 @@ CAYEF design notes
 
 Each failure met while the first cut was designed is kept here with its cause
 and fix, so the same trap is not walked into twice. Figures are from the
-schematic, in the block benches named.
+schematic. Those of sections 1.1 and 1.2 come from the block benches and from
+design-time decks that were run while the blocks were drawn up on 2026-12-19
+and are not committed; those of section 1.3 name their run.
 
 1.1 OTA and bias
 ----------------
