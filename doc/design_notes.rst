@@ -94,7 +94,8 @@ References ahead of the supply
    the datasheet must say that refp may not exceed vdd.
 
 Slow settling tail of both stages
-   In a tt transient with a busy input, V still moves 3 to 7 mV in the last
+   In the tt search transient of ``signoff sim signoff/cayef.toml trim
+   --corner tt --samples 0`` (busy input), V still moves 3 to 7 mV in the last
    2 ns of phase 2 and E 4 to 10 mV in the last 2 ns of phase 1, with a time
    constant of about 2 ns after a slewing start. The b fit then refuses the
    record (V residual 2.3 mV rms against 0.1 mV). A second OTA pass (tail
