@@ -106,6 +106,8 @@ Slow settling tail of both stages
    points at a pole-zero pair in the switch and capacitor network. That pass
    also met a false operating point at ff_hot in its open-loop deck (the
    release devices XB8 to XB12 leave the output stage off) and was not taken.
+   With it the same trim search read a V residual of 1.06 mV rms and an E
+   residual of 0.067 mV rms, so the fit still refused the record.
    The cause of the tail is open, and the trim rows stay pending on it.
 
 Overload after the S/H reset
