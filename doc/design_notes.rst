@@ -108,7 +108,23 @@ Slow settling tail of both stages
    release devices XB8 to XB12 leave the output stage off) and was not taken.
    With it the same trim search read a V residual of 1.06 mV rms and an E
    residual of 0.067 mV rms, so the fit still refused the record.
-   The cause of the tail is open, and the trim rows stay pending on it.
+   A later transient of 24 cycles at tt (the trim search deck of the CI run
+   of commit cce0cfb, sample 1, with the summing and bottom-plate nodes
+   saved) located the tail. Every bottom plate (Cx, C2E and the dumping CE
+   bank) settles to within about 1 mV in 2 ns of p2 rising, but the V-stage
+   summing node s1p - s1n starts 25 mV off virtual ground and decays 15, 10,
+   6.5, 4.2, 2.8 and 1.9 mV at 1.5 to 6.5 ns, a time constant of about
+   2.3 ns. The tail is therefore the closed-loop settling of the V stage
+   itself, about 70 MHz against the 103 MHz that the loop bench gives in
+   small signal, and V still moves 1.1 mV a nanosecond at the end of the
+   phase. The output common mode jumps about 60 mV at every phase start and
+   settles with a similar time constant. By calculation (not simulated), the
+   input pair's gate (W 60, L 0.7, about 260 fF) adds to the 1.25 pF on the
+   summing node and brings beta from 0.19 to about 0.14, and the second OTA
+   pass, which widened the pair to W 96, lost most of its extra gm to the
+   same capacitance. The next pass keeps the pair small (shorter L, higher
+   current density) and raises the current rather than the width. The trim
+   rows stay pending until then.
 
 Overload after the S/H reset
    The SC CMFB has no DC path, so the operating point leaves its control node
