@@ -31,8 +31,9 @@ set probe    12
 set handle [open $::env(SIGNOFF_HEADER)]
 set corner_header [read $handle]
 close $handle
+set typical_header [cayef::header::typical $corner_header]
 set handle [open [file join $folder header_tt.spice] w]
-puts $handle [cayef::header::typical $corner_header]
+puts $handle $typical_header
 close $handle
 
 # ------------------------------------------------------------------------------
@@ -185,8 +186,7 @@ puts [format "trim_lsb_pct = %.4f" [expr {100.0 * ($b2 - $b1) / ($probe - $untri
 
 # At tt the search already measured code 1000 under this very header, so the
 # corner run holds the chosen code alone.
-set typical [expr {[cayef::header::typical $corner_header] eq $corner_header}]
-if {$typical} {
+if {$typical_header eq $corner_header} {
     write_deck corner $::env(SIGNOFF_HEADER) $code $code $switch
     simulate corner
     if {[catch {cayef::bgain::measure [file join $folder corner.txt] [expr {4 * $period}] [expr {$switch * $period}]} trimmed_fit]} {

@@ -6,7 +6,7 @@
 
 package require Tcl 8.6
 package require math::linearalgebra
-source [file join [file dirname [file normalize [info script]]] record.tcl]
+source [file join [file dirname [file normalize [info script]]] dcmean.tcl]
 
 namespace eval cayef::bgain {
     variable columns   {time rst1 rst2 xs vs es y2 y1 y0}
@@ -34,18 +34,16 @@ proc cayef::bgain::samples {table {from -Inf} {to Inf}} {
     }
     set second [cayef::record::edges $table rst2 fall]
 
-    set pairs {}
-    foreach t1 $first {
-        set t2 ""
-        foreach candidate $second {
-            if {$candidate > $t1} { set t2 $candidate; break }
-        }
-        if {$t2 eq ""} break
-        lappend pairs $t1 $t2
-    }
+    # each rst1 fall with the first rst2 fall after it
     set t1s {}
     set t2s {}
-    foreach {t1 t2} $pairs { lappend t1s $t1; lappend t2s $t2 }
+    set i 0
+    foreach t1 $first {
+        while {$i < [llength $second] && [lindex $second $i] <= $t1} { incr i }
+        if {$i == [llength $second]} break
+        lappend t1s $t1
+        lappend t2s [lindex $second $i]
+    }
     set count [llength $t1s]
     if {$count < $skip + 2} {
         error "bgain: the record holds $count cycles"
@@ -120,7 +118,7 @@ proc cayef::bgain::fit {samples} {
     # GY as the slope of the levels against the ideal ones, for the record only
     set sxx 0.0; set sxy 0.0; set sx 0.0; set sy 0.0
     dict for {level value} $levels {
-        set ideal [expr {(2 * $level - 7) * 0.075}]
+        set ideal [cayef::dcmean::level $level]
         set sx  [expr {$sx + $ideal}]
         set sy  [expr {$sy + $value}]
         set sxx [expr {$sxx + $ideal * $ideal}]
