@@ -13,7 +13,8 @@
 * Signal switches are transmission gates of nfet_01v8_lvt (l 0.5) and
 * pfet_01v8_lvt (l 0.35), both of width W below. The standard-vt pair is nearly
 * off at 0.9 V from a 1.62 V supply, so the lvt pair is used. One lvt pair of
-* width W is about 5.6 kohm / W at tt and 18 kohm / W at ss_cold.
+* width W is about 20 kohm / W at ss_cold (0.9 V), so the signal switches get
+* W 16 for each 240 fF, which holds Ron C to 0.3 ns there.
 
 * ==============================================================================
 * V stage (OTA1)
@@ -37,15 +38,15 @@ XCXN6 s1n bxn sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCXN7 s1n bxn sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCXN8 s1n bxn sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 
-* Cx input, W 3, 1.9 kohm x 240 fF = 0.45 ns
-XMXIP1 bxp p1   inp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMXIP2 bxp p1_b inp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMXIN1 bxn p1   inn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMXIN2 bxn p1_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Cx input, W 16, 1.25 kohm x 240 fF = 0.3 ns at ss_cold
+XMXIP1 bxp p1   inp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMXIP2 bxp p1_b inp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMXIN1 bxn p1   inn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMXIN2 bxn p1_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* Cx bottom short, W 2, sees 120 fF in series
-XMXS1 bxp p2   bxn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXS2 bxp p2_b bxn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Cx bottom short, W 8, sees 120 fF in series
+XMXS1 bxp p2   bxn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMXS2 bxp p2_b bxn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Cf1, 8 units per side, OTA1 feedback
 XCF1P1 s1p vop sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
@@ -65,11 +66,11 @@ XCF1N6 s1n von sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCF1N7 s1n von sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCF1N8 s1n von sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 
-* OTA1 autozero, W 6, 0.9 kohm against about 1.3 pF on the summing node
-XMR1P1 s1p rst1   vop vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMR1P2 s1p rst1_b vop vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMR1N1 s1n rst1   von vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMR1N2 s1n rst1_b von vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* OTA1 autozero, W 12, 1.7 kohm at ss_cold inside the unity-gain loop
+XMR1P1 s1p rst1   vop vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMR1P2 s1p rst1_b vop vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMR1N1 s1n rst1   von vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMR1N2 s1n rst1_b von vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * C2E, 16 units per side, samples E(n-1) crossed on p1, gain -2
 XC2EP1  s1p b2ep sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
@@ -105,15 +106,15 @@ XC2EN14 s1n b2en sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XC2EN15 s1n b2en sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XC2EN16 s1n b2en sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 
-* C2E to the E lines, W 6, 0.9 kohm x 480 fF = 0.45 ns
-XM2EP1 b2ep p1   eon vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2EP2 b2ep p1_b eon vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2EN1 b2en p1   eop vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2EN2 b2en p1_b eop vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* C2E to the E lines, W 32, 0.63 kohm x 480 fF = 0.3 ns at ss_cold
+XM2EP1 b2ep p1   eon vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XM2EP2 b2ep p1_b eon vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XM2EN1 b2en p1   eop vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XM2EN2 b2en p1_b eop vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
-* C2E bottom short, W 3, sees 240 fF in series
-XM2ES1 b2ep p2   b2en vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2ES2 b2ep p2_b b2en vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* C2E bottom short, W 16, sees 240 fF in series
+XM2ES1 b2ep p2   b2en vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM2ES2 b2ep p2_b b2en vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * CE bank A, 8 units per side, samples E(n-1) while Q is 1 and dumps it a cycle later
 XCEAP1 tap bap sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
@@ -133,21 +134,21 @@ XCEAN6 tan ban sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCEAN7 tan ban sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCEAN8 tan ban sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 
-* bank A top, W 3, 240 fF
-XMATP1 tap sat   s1p vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMATP2 tap sat_b s1p vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMATN1 tan sat   s1n vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMATN2 tan sat_b s1n vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* bank A top, W 16, 240 fF
+XMATP1 tap sat   s1p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMATP2 tap sat_b s1p vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMATN1 tan sat   s1n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMATN2 tan sat_b s1n vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* bank A bottom sampling, uncrossed for gain +1, W 3
-XMASP1 bap sas   eop vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMASP2 bap sas_b eop vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMASN1 ban sas   eon vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMASN2 ban sas_b eon vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* bank A bottom sampling, uncrossed for gain +1, W 16
+XMASP1 bap sas   eop vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMASP2 bap sas_b eop vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMASN1 ban sas   eon vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMASN2 ban sas_b eon vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* bank A bottom short, W 2
-XMADS1 bap sad   ban vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMADS2 bap sad_b ban vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bank A bottom short, W 8
+XMADS1 bap sad   ban vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMADS2 bap sad_b ban vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * CE bank B, 8 units per side, the same on the other parity
 XCEBP1 tbp bbp sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
@@ -167,21 +168,21 @@ XCEBN6 tbn bbn sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCEBN7 tbn bbn sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCEBN8 tbn bbn sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 
-* bank B top, W 3
-XMBTP1 tbp sbt   s1p vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMBTP2 tbp sbt_b s1p vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMBTN1 tbn sbt   s1n vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMBTN2 tbn sbt_b s1n vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* bank B top, W 16
+XMBTP1 tbp sbt   s1p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMBTP2 tbp sbt_b s1p vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMBTN1 tbn sbt   s1n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMBTN2 tbn sbt_b s1n vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* bank B bottom sampling, W 3
-XMBSP1 bbp sbs   eop vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMBSP2 bbp sbs_b eop vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMBSN1 bbn sbs   eon vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMBSN2 bbn sbs_b eon vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* bank B bottom sampling, W 16
+XMBSP1 bbp sbs   eop vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMBSP2 bbp sbs_b eop vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMBSN1 bbn sbs   eon vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMBSN2 bbn sbs_b eon vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* bank B bottom short, W 2
-XMBDS1 bbp sbd   bbn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBDS2 bbp sbd_b bbn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bank B bottom short, W 8
+XMBDS1 bbp sbd   bbn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMBDS2 bbp sbd_b bbn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * ==============================================================================
 * b trim on the C2E branch
@@ -397,15 +398,15 @@ XCVN6 s2n bvn sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCVN7 s2n bvn sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCVN8 s2n bvn sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 
-* CV to the V lines, W 3, 240 fF
-XMVP1 bvp p2   von vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMVP2 bvp p2_b von vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMVN1 bvn p2   vop vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMVN2 bvn p2_b vop vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* CV to the V lines, W 16, 240 fF
+XMVP1 bvp p2   von vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMVP2 bvp p2_b von vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMVN1 bvn p2   vop vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMVN2 bvn p2_b vop vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* CV bottom short, W 2
-XMVS1 bvp p1   bvn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMVS2 bvp p1_b bvn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* CV bottom short, W 8
+XMVS1 bvp p1   bvn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMVS2 bvp p1_b bvn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Cf2, 8 units per side, OTA2 feedback
 XCF2P1 s2p eop sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
@@ -425,11 +426,11 @@ XCF2N6 s2n eon sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCF2N7 s2n eon sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCF2N8 s2n eon sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 
-* OTA2 autozero, W 6
-XMR2P1 s2p rst2   eop vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMR2P2 s2p rst2_b eop vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMR2N1 s2n rst2   eon vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMR2N2 s2n rst2_b eon vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* OTA2 autozero, W 12
+XMR2P1 s2p rst2   eop vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMR2P2 s2p rst2_b eop vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMR2N1 s2n rst2   eon vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMR2N2 s2n rst2_b eon vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * ==============================================================================
 * DAC, 7 thermometer units per side
@@ -438,88 +439,78 @@ XMR2N2 s2n rst2_b eon vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74
 * The DAC bottom plates move in the E-stage transfer phase, which inverts
 * them, so the unit switched by dhp_k and dlp_k has its top on s2n. With
 * comparator k high (dhp_k and dln_k asserted) unit k then adds +75 mV to E.
-* Reference switches are standard vt, pfet w 0.84 (10 kohm) and nfet w 0.42
-* (5 kohm) against 30 fF. The bottom short on p2 is a W 0.5 lvt pair.
+* Reference switches are standard vt, pfet W 3 at refp (5 kohm at ss_cold) and
+* nfet W 1 at refn (5.4 kohm) against 30 fF. The bottom short on p2 is a W 1
+* lvt pair against 15 fF in series.
 
 * unit 0
 XCD0P s2n d0p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCD0N s2p d0n sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-XMD0P1 d0p dhp0 refp vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD0P2 d0p dlp0 refn vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD0N1 d0n dhn0 refp vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD0N2 d0n dln0 refn vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD0S1 d0p p2   d0n  vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMD0S2 d0p p2_b d0n  vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMD0P1 d0p dhp0 refp vdd sky130_fd_pr__pfet_01v8     w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD0P2 d0p dlp0 refn vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD0N1 d0n dhn0 refp vdd sky130_fd_pr__pfet_01v8     w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD0N2 d0n dln0 refn vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD0S1 d0p p2   d0n  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD0S2 d0p p2_b d0n  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 1
 XCD1P s2n d1p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCD1N s2p d1n sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-XMD1P1 d1p dhp1 refp vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD1P2 d1p dlp1 refn vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD1N1 d1n dhn1 refp vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD1N2 d1n dln1 refn vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD1S1 d1p p2   d1n  vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMD1S2 d1p p2_b d1n  vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMD1P1 d1p dhp1 refp vdd sky130_fd_pr__pfet_01v8     w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD1P2 d1p dlp1 refn vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1N1 d1n dhn1 refp vdd sky130_fd_pr__pfet_01v8     w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD1N2 d1n dln1 refn vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1S1 d1p p2   d1n  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1S2 d1p p2_b d1n  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 2
 XCD2P s2n d2p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCD2N s2p d2n sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-XMD2P1 d2p dhp2 refp vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD2P2 d2p dlp2 refn vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD2N1 d2n dhn2 refp vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD2N2 d2n dln2 refn vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD2S1 d2p p2   d2n  vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMD2S2 d2p p2_b d2n  vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMD2P1 d2p dhp2 refp vdd sky130_fd_pr__pfet_01v8     w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD2P2 d2p dlp2 refn vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD2N1 d2n dhn2 refp vdd sky130_fd_pr__pfet_01v8     w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD2N2 d2n dln2 refn vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD2S1 d2p p2   d2n  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD2S2 d2p p2_b d2n  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 3
 XCD3P s2n d3p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCD3N s2p d3n sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-XMD3P1 d3p dhp3 refp vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD3P2 d3p dlp3 refn vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD3N1 d3n dhn3 refp vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD3N2 d3n dln3 refn vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD3S1 d3p p2   d3n  vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMD3S2 d3p p2_b d3n  vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMD3P1 d3p dhp3 refp vdd sky130_fd_pr__pfet_01v8     w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD3P2 d3p dlp3 refn vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD3N1 d3n dhn3 refp vdd sky130_fd_pr__pfet_01v8     w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD3N2 d3n dln3 refn vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD3S1 d3p p2   d3n  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD3S2 d3p p2_b d3n  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 4
 XCD4P s2n d4p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCD4N s2p d4n sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-XMD4P1 d4p dhp4 refp vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD4P2 d4p dlp4 refn vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD4N1 d4n dhn4 refp vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD4N2 d4n dln4 refn vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD4S1 d4p p2   d4n  vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMD4S2 d4p p2_b d4n  vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMD4P1 d4p dhp4 refp vdd sky130_fd_pr__pfet_01v8     w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD4P2 d4p dlp4 refn vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD4N1 d4n dhn4 refp vdd sky130_fd_pr__pfet_01v8     w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD4N2 d4n dln4 refn vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD4S1 d4p p2   d4n  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD4S2 d4p p2_b d4n  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 5
 XCD5P s2n d5p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCD5N s2p d5n sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-XMD5P1 d5p dhp5 refp vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD5P2 d5p dlp5 refn vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD5N1 d5n dhn5 refp vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD5N2 d5n dln5 refn vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD5S1 d5p p2   d5n  vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMD5S2 d5p p2_b d5n  vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMD5P1 d5p dhp5 refp vdd sky130_fd_pr__pfet_01v8     w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD5P2 d5p dlp5 refn vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD5N1 d5n dhn5 refp vdd sky130_fd_pr__pfet_01v8     w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD5N2 d5n dln5 refn vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD5S1 d5p p2   d5n  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD5S2 d5p p2_b d5n  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit 6
 XCD6P s2n d6p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCD6N s2p d6n sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-XMD6P1 d6p dhp6 refp vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD6P2 d6p dlp6 refn vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD6N1 d6n dhn6 refp vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD6N2 d6n dln6 refn vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD6S1 d6p p2   d6n  vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMD6S2 d6p p2_b d6n  vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
-* ==============================================================================
-* Estimated wires
-* ==============================================================================
-
-* The drawn array replaces this subcircuit with its extraction, which drops
-* the estimate, so it is placed here and reaches the inner plate nets.
-Xwires s1p s1n s2p s2n vop von eop eon inp inn refp refn
-+ bxp bxn b2ep b2en bap ban bbp bbn tap tan tbp tbn bvp bvn ftp ftn
-+ rst1 rst1_b rst2 rst2_b p1 p1_b p2 p2_b sat sat_b sas sas_b sad sad_b
-+ sbt sbt_b sbs sbs_b sbd sbd_b vss cayef_array_wires
+XMD6P1 d6p dhp6 refp vdd sky130_fd_pr__pfet_01v8     w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD6P2 d6p dlp6 refn vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD6N1 d6n dhn6 refp vdd sky130_fd_pr__pfet_01v8     w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD6N2 d6n dln6 refn vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD6S1 d6p p2   d6n  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD6S2 d6p p2_b d6n  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends cayef_array

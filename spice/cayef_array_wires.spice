@@ -3,7 +3,6 @@
 * ------------------------------------------------------------------------------
 
 .subckt cayef_array_wires s1p s1n s2p s2n vop von eop eon inp inn refp refn
-+ bxp bxn b2ep b2en bap ban bbp bbn tap tan tbp tbn bvp bvn ftp ftn
 + rst1 rst1_b rst2 rst2_b p1 p1_b p2 p2_b sat sat_b sas sas_b sad sad_b
 + sbt sbt_b sbs sbs_b sbd sbd_b vss
 
@@ -11,8 +10,12 @@
 * units and a dummy ring) at a 6 um pitch, about 85 um x 80 um, with the
 * 76 trim units in a strip along one edge and the switches in a row along
 * another. Routing is taken at 0.1 fF/um, or 0.15 fF/um where a line runs
-* between grounded shields, and each 30 fF unit adds 1 fF from its met3
-* bottom plate to the substrate.
+* between grounded shields.
+*
+* The estimate loads the ports of cayef_array only, so that the array itself
+* holds kit devices alone and its extraction can replace it. The inner
+* bottom-plate nets (about 16 fF each, 26 fF on C2E) and the bank tops and
+* bridge nodes carry no estimate until the layout is extracted.
 
 * ==============================================================================
 * Summing nodes
@@ -25,16 +28,6 @@ CS1N s1n vss 50f
 * 23 top plates, 170 um shielded
 CS2P s2p vss 25f
 CS2N s2n vss 25f
-
-* bank tops to their switches, 70 um
-CTAP tap vss 7f
-CTAN tan vss 7f
-CTBP tbp vss 7f
-CTBN tbn vss 7f
-
-* bridge node inside the trim strip, 25 um and 2 bottom plates of the bridge
-CFTP ftp vss 4f
-CFTN ftn vss 4f
 
 * ==============================================================================
 * Stage outputs and inputs
@@ -55,24 +48,6 @@ CINN inn vss 10f
 * along the 14 reference switches, 150 um
 CREFP refp vss 15f
 CREFN refn vss 15f
-
-* ==============================================================================
-* Bottom-plate nets
-* ==============================================================================
-
-* 8 plates and 80 um each
-CBXP bxp vss 16f
-CBXN bxn vss 16f
-CBAP bap vss 16f
-CBAN ban vss 16f
-CBBP bbp vss 16f
-CBBN bbn vss 16f
-CBVP bvp vss 16f
-CBVN bvn vss 16f
-
-* 16 plates and 100 um
-CB2EP b2ep vss 26f
-CB2EN b2en vss 26f
 
 * ==============================================================================
 * Clock lines

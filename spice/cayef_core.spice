@@ -12,12 +12,17 @@ Xbias en ib1 ib2 vdd vss cayef_bias
 Xota1 s1n s1p vop von ib1 vcm p1 p1_b p2 p2_b vdd vss cayef_ota
 Xota2 s2n s2p eop eon ib2 vcm p1 p1_b p2 p2_b vdd vss cayef_ota
 
-* capacitor array, with its estimated wire loads inside
+* capacitor array
 Xarray inp inn s1p s1n vop von s2p s2n eop eon refp refn
 + dhp0 dhp1 dhp2 dhp3 dhp4 dhp5 dhp6 dlp0 dlp1 dlp2 dlp3 dlp4 dlp5 dlp6
 + dhn0 dhn1 dhn2 dhn3 dhn4 dhn5 dhn6 dln0 dln1 dln2 dln3 dln4 dln5 dln6
 + rst1 rst1_b rst2 rst2_b p1 p1_b p2 p2_b sat sat_b sas sas_b sad sad_b
 + sbt sbt_b sbs sbs_b sbd sbd_b trim3 trim2 trim1 trim0 vdd vss cayef_array
+
+* estimated wire loads of the array, until its layout is extracted
+Xwires s1p s1n s2p s2n vop von eop eon inp inn refp refn
++ rst1 rst1_b rst2 rst2_b p1 p1_b p2 p2_b sat sat_b sas sas_b sad sad_b
++ sbt sbt_b sbs sbs_b sbd sbd_b vss cayef_array_wires
 
 * quantizer and DAC drivers
 Xquant ckcmp ckreg p1d en refp refn vop von
