@@ -7,7 +7,7 @@
 .include ../spice/cayef_quantizer.spice
 
 .param xdc=0.04
-.param tclk=25n cycles=104
+.param tclk=25n cycles=74
 
 * supply and references
 Vdd  vdd 0 {vdd}
@@ -28,9 +28,9 @@ Rclk clk_s clk_pin 50
 Xgate vss clk_pin vss vss vdd vdd clk sky130_fd_sc_hd__and2b_1
 Vss vss 0 0
 
-* sequencer outputs held as after wake-up, S/H reset for four cycles
-* The CMFB starts from a floating operating point and takes up to about 30
-* cycles to bring the outputs in, so the 64 outputs start at cycle 40.
+* sequencer outputs as after wake-up, S/H reset for four cycles
+* The 64 outputs are read from cycle 9 on, the first edge after the cycle at
+* which the sequencer raises ready.
 Xtie vss vss vdd vdd high low sky130_fd_sc_hd__conb_1
 Vshr shr_s 0 pwl(0 {vdd} {4 * tclk + 0.3n} {vdd} {4 * tclk + 0.5n} 0)
 Rshr shr_s shr_pin 50
@@ -56,11 +56,11 @@ set wr_vecnames
 run
 rusage time
 
-* power over the last 64 cycles
+* power over the 64 output cycles
 meas tran vsupply avg v(vdd) from=0 to=1n
-meas tran idd avg i(vdd) from=1000n to=2600n
-meas tran irefp avg i(vrefp) from=1000n to=2600n
-meas tran irefn avg i(vrefn) from=1000n to=2600n
+meas tran idd avg i(vdd) from=225n to=1825n
+meas tran irefp avg i(vrefp) from=225n to=1825n
+meas tran irefn avg i(vrefn) from=225n to=1825n
 let power_mw = -1e3 * (vsupply * idd + 1.2 * irefp + 0.6 * irefn)
 print power_mw
 

@@ -6,7 +6,8 @@
 source [file join [file dirname [file normalize [info script]]] .. tcl dcmean.tcl]
 
 set xdc  $::env(SIGNOFF_XDC)
-set from [expr {40 * 25e-9}]
+# ready would rise at the edge of cycle 8, so the outputs start at cycle 9
+set from [expr {8 * 25e-9 + 1e-9}]
 set codes [cayef::dcmean::record_codes [file join $::env(SIGNOFF_DIR) dc_record.txt] $from]
 puts "codes: [lrange $codes 0 63]"
 puts [format "mean_v = %.6f" [cayef::dcmean::mean $codes]]

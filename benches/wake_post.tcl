@@ -14,3 +14,4 @@ if {$ready eq ""} {
 set codes [cayef::dcmean::codes_after $table $ready]
 puts "codes: [lrange $codes 0 63]"
 puts [format "error_pct = %.4f" [cayef::dcmean::error_pct $codes $::env(SIGNOFF_XDC)]]
+puts [format "deviation_lsb = %.3f" [cayef::dcmean::deviation_lsb $codes $::env(SIGNOFF_XDC)]]

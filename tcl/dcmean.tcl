@@ -39,6 +39,21 @@ proc cayef::dcmean::error_pct {codes xdc} {
     return [expr {100.0 * abs([mean $codes] - $xdc) / $full_scale}]
 }
 
+# Largest distance in LSB of the first 64 output levels from the input. An
+# ideal second-order loop keeps it within 2 LSB for a DC input in range.
+proc cayef::dcmean::deviation_lsb {codes xdc} {
+    variable window
+    variable lsb
+    if {[llength $codes] < $window} {
+        error "dcmean: [llength $codes] outputs, fewer than $window"
+    }
+    set worst 0.0
+    foreach code [lrange $codes 0 $window-1] {
+        set worst [expr {max($worst, abs([level $code] - $xdc))}]
+    }
+    return [expr {$worst / $lsb}]
+}
+
 # Codes of a record read at the rising clock edges after 'from' seconds; the
 # output register changes near the falling edge.
 proc cayef::dcmean::codes_after {table from} {

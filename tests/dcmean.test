@@ -57,4 +57,36 @@ test dcmean-record-4 {an output bit caught switching} -body {
     cayef::dcmean::record_codes [file join $here cases dcmean_midswing.txt] 0
 } -returnCodes error -match glob -result {*near the logic threshold*}
 
+test dcmean-deviation-1 {every output on the level next to the input} -body {
+    format %.3f [cayef::dcmean::deviation_lsb [repeat 64 4] 0.1]
+} -result 0.167
+
+test dcmean-deviation-2 {one code 7 among codes 4 for an input at code 4} -body {
+    set codes [repeat 64 4]
+    lset codes 40 7
+    format %.3f [cayef::dcmean::deviation_lsb $codes 0.075]
+} -result 3.000
+
+test dcmean-deviation-3 {the worst is the largest distance, below the input first} -body {
+    set codes [repeat 64 4]
+    lset codes 3 1
+    lset codes 50 6
+    format %.3f [cayef::dcmean::deviation_lsb $codes 0.075]
+} -result 3.000
+
+test dcmean-deviation-4 {the worst is the largest distance, above the input first} -body {
+    set codes [repeat 64 4]
+    lset codes 3 6
+    lset codes 50 1
+    format %.3f [cayef::dcmean::deviation_lsb $codes 0.075]
+} -result 3.000
+
+test dcmean-deviation-5 {outputs after the first 64 do not count} -body {
+    format %.3f [cayef::dcmean::deviation_lsb [concat [repeat 64 4] 0] 0.075]
+} -result 0.000
+
+test dcmean-deviation-6 {fewer than 64 outputs} -body {
+    cayef::dcmean::deviation_lsb [repeat 10 4] 0.075
+} -returnCodes error -match glob -result {*fewer than 64*}
+
 cleanupTests
