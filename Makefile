@@ -5,7 +5,7 @@
 XDC    ?= 0.1
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer sequencer-update run draws test signoff check clean
+.PHONY: all sequencer sequencer-update layout run draws test signoff check clean
 
 all: sequencer
 
@@ -16,6 +16,10 @@ sequencer:
 
 sequencer-update: sequencer
 	cp build/sequencer/cayef_sequencer.spice spice/cayef_sequencer.spice
+
+# capacitor array layout, build/layout/cayef_array.gds
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc scripts/array_layout.tcl </dev/null
 
 # whole-modulator transient at tt
 run:
@@ -31,10 +35,10 @@ test:
 	tclsh tests/mutants.tcl
 
 # every configuration in signoff/
-signoff: sequencer
+signoff: sequencer layout
 	tclsh scripts/signoff_all.tcl
 
-check: sequencer
+check: sequencer layout
 	tclsh scripts/check.tcl
 
 clean:
