@@ -4,11 +4,11 @@
 
 source [file join [file dirname [file normalize [info script]]] .. tcl settle.tcl]
 
-set table [cayef::record::read [file join $::env(SIGNOFF_DIR) settle_record.txt] {time clock rst1 rst2 v e}]
+set table [cayef::record::read [file join $::env(SIGNOFF_DIR) settle_record.txt] {time clock rst1 rst2 vs es}]
 
 # V forms in phase 2 and is sampled as rst2 falls, E in phase 1 as rst1 falls
-set v [cayef::settle::measure $table v fall rst2]
-set e [cayef::settle::measure $table e rise rst1]
+set v [cayef::settle::measure $table vs fall rst2]
+set e [cayef::settle::measure $table es rise rst1]
 
 # The E stage takes in the V step through CV and the DAC level against it, so
 # its error is referred to that V step.

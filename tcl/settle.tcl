@@ -24,11 +24,14 @@ proc cayef::settle::measure {table output clock_direction sample} {
     set starts  [cayef::record::edges $table clock $clock_direction]
     set samples [cayef::record::edges $table $sample fall]
 
+    # a phase ends on the first sampling edge before the next phase starts,
+    # which leaves out the phases of the S/H reset
     set phases {}
-    foreach start $starts {
+    foreach start $starts next [lrange $starts 1 end] {
+        if {$next eq ""} { set next Inf }
         foreach edge $samples {
             if {$edge > $start} {
-                lappend phases [list $start $edge]
+                if {$edge < $next} { lappend phases [list $start $edge] }
                 break
             }
         }
