@@ -42,9 +42,14 @@ Xp1b   p1     0      0      vdd    vdd    p1_b   sky130_fd_sc_hd__inv_1
 Xp2    ph2_in 0      0      vdd    vdd    p2     sky130_fd_sc_hd__inv_1
 Xp2b   p2     0      0      vdd    vdd    p2_b   sky130_fd_sc_hd__inv_1
 
+* S/H reset as the sequencer gives it, high for 700 ns after each enable
+Vshr   shr_src 0     pwl(0 0 810n 0 810.2n {vdd} 2.5u {vdd} 2.5002u 0 3.2u 0 3.2002u {vdd})
+Rshr   shr_src shr_in 50
+Xshr   shr_in 0      0      vdd    vdd    shr    sky130_fd_sc_hd__inv_1
+
 * Both OTAs sit in their autozero connection
-Xota1  an1    ap1    ap1    an1    ibias1 vcm    p1     p1_b   p2     p2_b   vdd    0    cayef_ota
-Xota2  an2    ap2    ap2    an2    ibias2 vcm    p1     p1_b   p2     p2_b   vdd    0    cayef_ota
+Xota1  an1    ap1    ap1    an1    ibias1 vcm    p1     p1_b   p2     p2_b   shr    vdd    0    cayef_ota
+Xota2  an2    ap2    ap2    an2    ibias2 vcm    p1     p1_b   p2     p2_b   shr    vdd    0    cayef_ota
 
 .tran 0.5n 3.5u
 

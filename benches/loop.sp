@@ -38,8 +38,8 @@ Vhi    hi     0      {vdd}
 
 Xbias  vdd    ib1    ib2    vdd    0      cayef_bias
 
-Xota1  g1p    g1n    vop    von    ib1    vcm    ne     nv     nv     ne     vdd    0    cayef_ota
-Xota2  g2p    g2n    eop    eon    ib2    vcm    ne     nv     nv     ne     vdd    0    cayef_ota
+Xota1  g1p    g1n    vop    von    ib1    vcm    ne     nv     nv     ne     0      vdd    0    cayef_ota
+Xota2  g2p    g2n    eop    eon    ib2    vcm    ne     nv     nv     ne     0      vdd    0    cayef_ota
 
 Xarray inp inn s1p s1n vop von s2p s2n eop eon refp refn
 + hi hi hi hi nv nv nv   ne ne ne ne 0 0 0
@@ -72,8 +72,9 @@ Xcmp6  0 vop von t2  t14 q6 qb6 vdd 0 cayef_comparator
 
 * The summing nodes have no DC path, so the operating point is the autozero
 * state: 1 GH inductors tie each summing node to the output of its own side,
-* hold the outputs at 0.9 V and tie each CMFB control node to its ibias
-* reference. They are open above a few kHz, and the sweep starts at 10 kHz.
+* hold the outputs at 0.9 V and tie each CMFB control node to its sink
+* reference vbn. They are open above a few kHz, and the sweep starts at 10 kHz.
+* The S/H reset is off, so the start amplifier of each OTA is idle.
 Vcmdc  cmdc   0      0.9
 L1p    vop    s1p    1e9
 L1n    von    s1n    1e9
@@ -83,8 +84,8 @@ L1op   vop    cmdc   1e9
 L1on   von    cmdc   1e9
 L2op   eop    cmdc   1e9
 L2on   eon    cmdc   1e9
-L1c    xota1.cmfb ib1 1e9
-L2c    xota2.cmfb ib2 1e9
+L1c    xota1.cmfb xota1.vbn 1e9
+L2c    xota2.cmfb xota2.vbn 1e9
 
 * ------------------------------------------------------------------------------
 * Loop breaks

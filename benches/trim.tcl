@@ -19,8 +19,8 @@ set folder $::env(SIGNOFF_DIR)
 set kit_cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 set period   25e-9
-set switch   38
-set cycles   72
+set switch   26
+set cycles   46
 set untrimmed 8
 set probe    12
 

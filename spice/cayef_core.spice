@@ -9,8 +9,8 @@
 Xbias en ib1 ib2 vdd vss cayef_bias
 
 * V stage and E stage
-Xota1 s1n s1p vop von ib1 vcm p1 p1_b p2 p2_b vdd vss cayef_ota
-Xota2 s2n s2p eop eon ib2 vcm p1 p1_b p2 p2_b vdd vss cayef_ota
+Xota1 s1n s1p vop von ib1 vcm p1 p1_b p2 p2_b shr vdd vss cayef_ota
+Xota2 s2n s2p eop eon ib2 vcm p1 p1_b p2 p2_b shr vdd vss cayef_ota
 
 * capacitor array
 Xarray inp inn s1p s1n vop von s2p s2n eop eon refp refn

@@ -2,90 +2,130 @@
 * cayef_ota.spice   Folded-cascode OTA with switched-capacitor CMFB
 * ------------------------------------------------------------------------------
 
-.subckt cayef_ota inp inn outp outn ibias vcm p1 p1_b p2 p2_b vdd vss
+.subckt cayef_ota inp inn outp outn ibias vcm p1 p1_b p2 p2_b shr vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias from ibias
 * ------------------------------------------------------------------------------
 
-XB0  ibias ibias vss  vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2   ; 20 uA diode, about 0.69 V at tt
-* unit mirrors
-XB1  vbp   ibias vss  vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2   ; 20 uA into the PMOS reference
-XB5  vbpc  ibias vss  vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2   ; 20 uA into the cascode gate diode
+* reference diode and NMOS copies
+XB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16   ; 20 uA diode, 6 um fingers like the tail
+XB1 vbp   ibias vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32   ; 3x XB0, 60 uA so that vbp slews in time at start
+XB5 vbpc  ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74   ; 2x XB0, 40 uA into the PMOS cascode diode
 
-* wide-swing PMOS reference
-XB2  pmid  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=23 l=0.5 nf=2 ad=3.33 as=6.67 pd=23.6 ps=47.2   ; 1/13 of XP1 at the same drain voltage
-XB3  vbp   vbpc pmid vdd sky130_fd_pr__pfet_01v8 w=18.3 l=0.5 nf=2 ad=2.65 as=5.31 pd=18.9 ps=37.8   ; 20/70 of XPC1, same current density
+* PMOS reference, a replica of one source and its cascode at 60 uA
+XB2 pmid vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=54   l=1.05 nf=6 ad=7.83  as=10.44 pd=55.74 ps=74.32   ; XP1 / 6.7, same current density
+XB3 vbp  vbpc pmid vdd sky130_fd_pr__pfet_01v8 w=49.5 l=0.5  nf=6 ad=7.177 as=9.57  pd=51.24 ps=68.32   ; XPC1 / 3.6, same current density
+
 * PMOS cascode gate
-XB4  vbpc  vbpc vdd  vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98   ; Vsg about 1.42 V puts foldn 0.27 V below vdd at tt
+XB4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.5 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18   ; puts the fold nodes 0.25 V below vdd at ss_cold
 
-* Release of vbp. Without ibias, live falls and vbp is pulled to vdd, because
-* the large PMOS gates would otherwise float down and keep the sources on.
-XB8  vbq   ibias vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; about 1.7 uA sense of ibias
-XB9  vbq   vbq  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; small diode, settles in a few ns
-XB10 live  vbq  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; pulls live up while ibias flows
-XB11 live  vbq  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; weak, about 0.3 uA, loses to XB10
-XB12 vbp   live vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; off while live is high, l 0.5 to leak little
+* sink reference, also the CMFB reference
+XB6 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18  l=1.05 nf=2 ad=2.61  as=5.22  pd=18.58 ps=37.16   ; XB2 / 3, 20 uA
+XB7 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=1.4  nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78   ; XS1 / 10.8, same current density
 
 * NMOS cascode gate
-XB6  vbnc  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=23 l=0.5 nf=2 ad=3.33 as=6.67 pd=23.6 ps=47.2   ; 20 uA copy of the PMOS reference
-XB7  vbnc  vbnc vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; long diode, holds the sinks near 0.3 V
+XB8  vbnc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=18   l=1.05 nf=2 ad=2.61   as=5.22   pd=18.58 ps=37.16   ; XB2 / 3, 20 uA
+XB9  vbnc vbnc xnc vss sky130_fd_pr__nfet_01v8 w=18.8 l=0.38 nf=4 ad=2.726  as=4.089  pd=19.96 ps=29.94   ; XNC1 / 10.8, same current density
+XB9B xnc  vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.54 l=1.4  nf=1 ad=0.4466 as=0.4466 pd=3.66  ps=3.66   ; in triode, holds the sinks 0.1 V above saturation
+
+* input cascode gate
+XB10 vbic vbp  vdd vdd sky130_fd_pr__pfet_01v8     w=9    l=1.05 nf=1 ad=2.61   as=2.61   pd=18.58 ps=18.58   ; XB2 / 6, 10 uA
+XB11 vbic vbic xic vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.3  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   ; XIC1 / 19, same current density
+XB12 xic  vbic vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   ; in triode, sets the pair drains near 0.5 V
+
+* Release. With ibias at zero, XD1 lets go of sense, live falls and the PMOS
+* gates are pulled to vdd, and the CMFB control node to vss, so no large gate
+* floats. Nothing here feeds back to ibias, so there is no second state.
+XD1 sense ibias vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.5 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58   ; about 3 uA while ibias flows
+XD2 sense vss   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; weak pull-up, well under 1 uA
+XD3 live  sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; inverter, l 1 to leak little
+XD4 live  sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; inverter, l 1 to leak little
+XD5 vbp   live  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58   ; shuts the PMOS sources
+XD6 vbpc  live  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58   ; shuts the PMOS cascodes
+XD7 cmfb  sense vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58   ; shuts the sinks
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
 * ------------------------------------------------------------------------------
 
-XT   tail  ibias vss  vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=247 ps=268   ; 20x XB0, 400 uA, 0.25 V tail at 0.9 V input and tt
-XI1  foldn inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.7 nf=12 ad=8.7 as=10.1 pd=63.5 ps=74.1   ; gm/Id about 14, 2.6 mS at 190 uA, l 0.7 for output resistance
-XI2  foldp inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.7 nf=12 ad=8.7 as=10.1 pd=63.5 ps=74.1   ; same as XI1
+XT   tail  ibias vss  vss sky130_fd_pr__nfet_01v8     w=420  l=0.5  nf=70 ad=60.9  as=62.64 pd=440.3 ps=452.9   ; 35x XB0, 700 uA, 0.17 V across it at ss_cold
+XI1  casn  inp   tail vss sky130_fd_pr__nfet_01v8_lvt w=76.8 l=0.15 nf=12 ad=11.14 as=12.99 pd=80.28 ps=93.66   ; 5.7 mS at ss_cold, 50 fF of gate
+XI2  casp  inn   tail vss sky130_fd_pr__nfet_01v8_lvt w=76.8 l=0.15 nf=12 ad=11.14 as=12.99 pd=80.28 ps=93.66   ; same as XI1
+XIC1 foldn vbic  casn vss sky130_fd_pr__nfet_01v8_lvt w=38.4 l=0.3  nf=6  ad=5.568 as=7.424 pd=40.14 ps=53.52   ; about 170 uA, lifts the pair output resistance
+XIC2 foldp vbic  casp vss sky130_fd_pr__nfet_01v8_lvt w=38.4 l=0.3  nf=6  ad=5.568 as=7.424 pd=40.14 ps=53.52   ; same as XIC1
+
+* The pair's current is largely supplied at its cascode nodes by a cascoded
+* copy of the PMOS sources, so the sources at the fold nodes carry less current
+* and keep their output resistance.
+XJ1  injn vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=144 l=1.05 nf=16 ad=20.88 as=23.49 pd=148.6 ps=167.2   ; 2.67x XB2, 160 uA
+XJ2  injp vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=144 l=1.05 nf=16 ad=20.88 as=23.49 pd=148.6 ps=167.2   ; same as XJ1
+XJC1 casn vbpc injn vdd sky130_fd_pr__pfet_01v8 w=132 l=0.5  nf=12 ad=19.14 as=22.33 pd=135.5 ps=158.1   ; XPC1 density at 160 uA
+XJC2 casp vbpc injp vdd sky130_fd_pr__pfet_01v8 w=132 l=0.5  nf=12 ad=19.14 as=22.33 pd=135.5 ps=158.1   ; same as XJC1
 
 * ------------------------------------------------------------------------------
 * Folded cascode
 * ------------------------------------------------------------------------------
 
-* current sources
-XP1  foldn vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=20 ad=43.5 as=47.8 pd=306 ps=336   ; 260 uA, vdsat 0.12 V for the swing at ss_cold
-XP2  foldp vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=20 ad=43.5 as=47.8 pd=306 ps=336   ; same as XP1
+* PMOS sources and cascodes
+XP1  foldn vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=360 l=1.05 nf=40 ad=52.2  as=54.81 pd=371.6 ps=390.2   ; 6.67x XB2, 400 uA, l 1.05 for output resistance
+XP2  foldp vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=360 l=1.05 nf=40 ad=52.2  as=54.81 pd=371.6 ps=390.2   ; same as XP1
+XPC1 outn  vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=176 l=0.5  nf=16 ad=25.52 as=28.71 pd=180.6 ps=203.2   ; 240 uA at tt, 160 uA at ss_cold
+XPC2 outp  vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=176 l=0.5  nf=16 ad=25.52 as=28.71 pd=180.6 ps=203.2   ; same as XPC1
 
-* PMOS cascodes
-XPC1 outn  vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.9 pd=65.2 ps=97.7   ; 70 uA, l 0.5 keeps foldn light for the second pole
-XPC2 outp  vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.9 pd=65.2 ps=97.7   ; same as XPC1
-
-* NMOS cascodes
-XNC1 outn  vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7   ; 70 uA, l 1 for gm ro near 100
-XNC2 outp  vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7   ; same as XNC1
-
-* sinks on the CMFB control
-XS1  sinkn cmfb vss  vss sky130_fd_pr__nfet_01v8 w=42 l=1 nf=6 ad=6.09 as=8.12 pd=43.7 ps=58.3   ; 3.5x XB0, 70 uA, l 1 for output resistance
-XS2  sinkp cmfb vss  vss sky130_fd_pr__nfet_01v8 w=42 l=1 nf=6 ad=6.09 as=8.12 pd=43.7 ps=58.3   ; same as XS1
+* NMOS cascodes and sinks
+XNC1 outn  vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=204   l=0.38 nf=24 ad=29.58 as=32.04 pd=211   ps=228.5   ; wide for the 0.64 V swing end at ff_hot
+XNC2 outp  vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=204   l=0.38 nf=24 ad=29.58 as=32.04 pd=211   ps=228.5   ; same as XNC1
+XS1  sinkn cmfb vss   vss sky130_fd_pr__nfet_01v8 w=103.2 l=1.4  nf=12 ad=14.96 as=17.46 pd=106.7 ps=124.5   ; 240 uA on the CMFB control, l 1.4 for output resistance
+XS2  sinkp cmfb vss   vss sky130_fd_pr__nfet_01v8 w=103.2 l=1.4  nf=12 ad=14.96 as=17.46 pd=106.7 ps=124.5   ; same as XS1
 
 * ------------------------------------------------------------------------------
 * Switched-capacitor CMFB
 * ------------------------------------------------------------------------------
 
-* sense capacitors
-XCC1 outp  cmfb sky130_fd_pr__cap_mim_m3_1 w=4 l=4   ; about 35 fF
-XCC2 outn  cmfb sky130_fd_pr__cap_mim_m3_1 w=4 l=4   ; same as XCC1
+* sense and refresh capacitors
+XCC1 outp         cmfb         sky130_fd_pr__cap_mim_m3_1 w=6   l=6   ; about 80 fF, against about 1.7 pF of sink gate
+XCC2 outn         cmfb         sky130_fd_pr__cap_mim_m3_1 w=6   l=6   ; same as XCC1
+XCS1 refresh_outp refresh_ctlp sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2   ; about 40 fF, half the sense capacitor
+XCS2 refresh_outn refresh_ctln sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2   ; same as XCS1
 
-* refresh capacitors
-XCS1 refresh_outp refresh_ctlp sky130_fd_pr__cap_mim_m3_1 w=3 l=3   ; about 20 fF, 0.6 of the sense capacitor
-XCS2 refresh_outn refresh_ctln sky130_fd_pr__cap_mim_m3_1 w=3 l=3   ; same as XCS1
-
-* Phase 1 charges the refresh capacitors to vcm less the ibias diode voltage.
-* The diode stands in for the control voltage because the sinks copy it.
-XR1N refresh_outp p1   vcm    vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; lvt so that 0.9 V passes at ss_cold
-XR1P refresh_outp p1_b vcm    vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; l 0.35 to leak little in power-down
-XR2N refresh_outn p1   vcm    vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; same as XR1N
-XR2P refresh_outn p1_b vcm    vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; same as XR1P
-XR3  refresh_ctlp p1   ibias  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; passes about 0.7 V, standard vt is enough
-XR4  refresh_ctln p1   ibias  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; same as XR3
+* Phase 1 charges the refresh capacitors to vcm less vbn. vbn stands in for the
+* control voltage because the sinks copy XB7.
+XR1N refresh_outp p1   vcm vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; lvt so that 0.9 V passes at ss_cold
+XR1P refresh_outp p1_b vcm vdd sky130_fd_pr__pfet_01v8     w=1   l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; l 0.35 to leak little in power-down
+XR2N refresh_outn p1   vcm vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; same as XR1N
+XR2P refresh_outn p1_b vcm vdd sky130_fd_pr__pfet_01v8     w=1   l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; same as XR1P
+XR3  refresh_ctlp p1   vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; lvt, passes vbn at every corner
+XR4  refresh_ctln p1   vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; same as XR3
 
 * phase 2 charge sharing
-XS1N refresh_outp p2   outp   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; same as XR1N
-XS1P refresh_outp p2_b outp   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; same as XR1P
-XS2N refresh_outn p2   outn   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; same as XR1N
-XS2P refresh_outn p2_b outn   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; same as XR1P
-XS3  refresh_ctlp p2   cmfb   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; same as XR3
-XS4  refresh_ctln p2   cmfb   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; same as XR3
+XQ1N refresh_outp p2   outp vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; same as XR1N
+XQ1P refresh_outp p2_b outp vdd sky130_fd_pr__pfet_01v8     w=1   l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; same as XR1P
+XQ2N refresh_outn p2   outn vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; same as XR1N
+XQ2P refresh_outn p2_b outn vdd sky130_fd_pr__pfet_01v8     w=1   l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; same as XR1P
+XQ3  refresh_ctlp p2   cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; same as XR3
+XQ4  refresh_ctln p2   cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; same as XR3
+
+* ------------------------------------------------------------------------------
+* CMFB start
+* ------------------------------------------------------------------------------
+
+* While shr is high a small continuous-time amplifier drives the control node
+* so that the output common mode equals vcm, and the sense capacitors hold the
+* charge of the converged loop when shr falls. The outputs are not tied to vcm,
+* because vcm is a 16 kohm ladder tap, and the common-mode current of the two
+* OTAs pulled it 0.3 V off. The amplifier's gm is kept near 10 uS, so that the
+* sense capacitors still set the common-mode loop at its crossover.
+XH1 shr_b   shr     vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   ; inverter for the complement
+XH2 shr_b   shr     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   ; l 0.35 to leak little in power-down
+XA1 cmsense outp    cmtail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   ; l 8, keeps the amplifier slower than the sense capacitors
+XA2 cmsense outn    cmtail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   ; same as XA1
+XA3 cmout   vcm     cmtail vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8    nf=2 ad=0.1218 as=0.2436 pd=1.42  ps=2.84   ; XA1 + XA2 as two fingers, compares with vcm
+XA4 cmsense cmsense vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   ; l 4, little offset from the drain voltages
+XA5 cmout   cmsense vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   ; same as XA4
+XA6 cmen    ibias   vss    vss sky130_fd_pr__nfet_01v8     w=6    l=0.5  nf=1 ad=1.74   as=1.74   pd=12.58 ps=12.58   ; XB0 / 2, about 4 uA under the long pair
+XA7 cmtail  shr     cmen   vss sky130_fd_pr__nfet_01v8     w=2    l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   ; no current while shr is low
+XA8 cmfb    shr     cmout  vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   ; lvt, about 0.8 V passes at ss_cold
+XA9 cmfb    shr_b   cmout  vdd sky130_fd_pr__pfet_01v8     w=0.5  l=0.35 nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   ; completes the gate at ff_hot
 
 .ends cayef_ota
