@@ -5,11 +5,12 @@ CAYEF design notes
 1. Design failures
 ==================
 
-Each failure met while the first cut was designed is kept here with its cause
+Each failure met while the blocks were designed is kept here with its cause
 and fix, so the same trap is not walked into twice. Figures are from the
-schematic. Those of sections 1.1 and 1.2 come from the block benches and from
-design-time decks that were run while the blocks were drawn up on 2026-12-19
-and are not committed; those of section 1.3 name their run.
+schematic unless a note says the extracted array. Those of sections 1.1 and
+1.2 come from the block benches and from design-time decks that were run while
+the blocks were drawn up on 2026-12-19 and are not committed; those of
+sections 1.3 to 1.5 name their run.
 
 1.1 OTA and bias
 ----------------
@@ -169,3 +170,91 @@ Defined start of the CMFB control node, first attempt
    change was taken out; a switch that ties the node to the diode only while
    the bias starts, or a resistor of several Mohm that conducts at every
    corner, is the next try.
+
+1.4 Second OTA and wider switches
+---------------------------------
+
+The runs below were made on 2026-12-20 with ``signoff sim signoff/cayef.toml
+BENCH --corner C`` on the schematic with wire estimates.
+
+Switches at mid-rail at ss_cold
+   A transmission gate of nfet_01v8_lvt (L 0.5) and pfet_01v8_lvt (L 0.35)
+   reads about 20 kohm um at 0.9 V at ss_cold, and the lvt nfet alone about
+   89 kohm um, so the PMOS carries the gate there (scratch operating-point
+   deck, not committed). An lvt nfet at L 0.15 reads worse than at L 0.5, so
+   the length stays. The signal switches were widened to W 16 for each 240 fF
+   and W 32 on C2E, which holds Ron C to 0.3 ns at ss_cold.
+
+Short pair without a cascode
+   An uncascoded nfet_01v8_lvt pair at L 0.15 has gm ro of about 15, so the
+   fold node sat near 2.5 kohm and A0 was 44 to 64 dB. The pair is cascoded by
+   lvt devices (W 38.4, L 0.3).
+
+PMOS sources at L 0.5
+   With about 0.2 V across them at ss_cold their Early voltage was about 2 V
+   and A0 was 68 dB. They are L 1.05, and part of the pair current is fed in
+   at the pair's cascode nodes by a cascoded copy of the sources, so the fold
+   sources carry less current and keep their output resistance.
+
+NMOS side at ff_hot
+   The bias current is 1.35 times that of tt there, vdsat reached 0.25 V, and
+   A0 at the 0.64 V swing end fell to 57 dB. The NMOS cascodes were widened
+   and their gate is set by a replica with a triode device, which tracks the
+   corners.
+
+Release detector too weak
+   A W 1 sense device lost to its pull-up after a diode length change, and
+   the OTA stayed off. It is W 2 against a W 0.42, L 20 pull-up.
+
+CMFB preset by switches to vcm
+   vcm is a 16 kohm ladder tap, and the common-mode current of the two OTAs
+   pulled it from 0.90 V to 1.21 V at ff_hot, so after release the common
+   mode was 200 mV off and decayed over many cycles. While shr is high a small
+   continuous-time amplifier (input pair L 8, about 9 uS) now drives the
+   control node so that the output common mode equals vcm. At 100 uS the
+   common-mode loop during shr had 25 to 47 degrees of margin, because it is
+   a double integrator with the sense capacitors.
+
+Slow PMOS reference at start
+   9 pF of PMOS gate on vbp, driven by 20 uA, took about 500 ns at ss_cold. The
+   reference runs at 60 uA.
+
+Loop gain flat above 30 MHz in the first cut
+   This was a pole-zero doublet of the network, not an artefact of the loop
+   bench. Switch on-resistance in series with the summing-node capacitors
+   makes beta rise above 1/(2 pi Ron C), so the loop gain flattens and the
+   phase turns back up, which gave margins above 90 degrees. Changing the ten
+   1 GH inductors of the bench to 100 GH changed nothing to four digits, and a
+   scratch copy of the first-cut array with every lvt switch four times wider
+   gave a clean 20 dB a decade to 300 MHz and 86 degrees. With the widened
+   switches little of the doublet is left. The 2.3 ns tail of the first cut
+   was the closed loop's own bandwidth (76 MHz and 56 MHz crossovers), which
+   the second OTA raises to 127 to 164 MHz.
+
+Settling at ss_cold, open
+   With the second OTA the stage settling bench meets at tt and ff_hot and
+   misses at ss_cold (V 1951 to 2373 ppm, E 2147 to 4949 ppm against 120). V
+   settles with about 1.5 ns and then carries a tail of about 0.8 mV with 15 to
+   20 ns while the output common mode, which rose about 65 mV during the step,
+   drifts back by 30 mV. The common-mode loop gain in the switched network is
+   only 14 to 19 dB against about 50 dB open loop, because in the amplify phase
+   the summing-node common mode follows 0.37 of the output common mode (the
+   bottom plates are shorted to each other) and the tail's output conductance
+   turns that into output current. A tail at L 1 and larger sense capacitors
+   did not remove the tail. The dc bench at ss_cold (xdc -0.09) then shows
+   stretches of codes 0 7 0 7 and reads 0.433 % FS.
+
+1.5 Drawn array, first pass
+---------------------------
+
+b from the extracted capacitances
+   The first drawn array was DRC clean and LVS matched, but the array's own
+   bench (``signoff run signoff/cayef_array.toml``) read b_caps of 0.966 to
+   0.978 over the corners against 1.002 on the schematic. Cf1 and Cf2 carried
+   about 4.7 fF and 3.7 fF beyond their share: about 2.5 fF of each is the
+   drain-to-source metal inside the layout of the W 12 autozero switch, which
+   is in parallel with the feedback capacitor, and the rest is wiring beside
+   the summing node. That excess does not track the MIM corner, so b also
+   drifted by +0.4 % and -0.5 % from tt. The layout also put 177 fF of wiring
+   on each V-stage summing node and 369 fF on each E line, against the 50 fF
+   and 53 fF of the estimate.

@@ -95,3 +95,72 @@ severity, the fix, and the test or run that covers it. A row whose cover is
        the E fit has the same 0.1 mV rms residual limit as the V fit.
      - ``bgain-units-1`` (unequal units), planted bug ``one_dac_gain``; the
        ``b_trimmed`` row.
+   * - 10
+     - At tt the V-stage summing node decayed with 2.3 ns and the E-stage
+       summing node with about 2.8 ns, so the b fit refused every record
+       (V residual 2.0 to 10.5 mV rms against 0.1 mV). The first-cut pair
+       (W 60, L 0.7, about 260 fF of gate) brought beta from 0.19 to about
+       0.15, and its 70 uA branches slewed.
+     - high
+     - Second OTA: lvt pair W 76.8, L 0.15 (50 fF of gate, 4.9 mS at ss_cold),
+       cascoded, with 160 to 340 uA in each branch. Stage settling bench with
+       rows at every corner, at most 120 ppm of the step at the sampling
+       instant.
+     - ``settle_v_stage`` and ``settle_e_stage`` rows; met at tt and ff_hot,
+       open at ss_cold (``signoff/pending``). The tt trim search of
+       ``signoff sim signoff/cayef.toml trim --corner tt --samples 0`` now fits
+       with 0.05 to 0.08 mV rms residuals.
+   * - 11
+     - At ss_cold, xdc -0.09, every output was code 3 (1.25 % FS), with E
+       fixed near 47 mV, so b sat near 0.7. The DAC and bottom-short switches
+       settled with about 2 ns, and the OTA's open-loop gain at ss_cold was
+       not held by any committed bench.
+     - high
+     - Switches sized for Ron C of at most 0.3 ns at ss_cold (signal switches
+       W 16 for each 240 fF, C2E W 32, DAC reference switches W 3 and W 1, DAC
+       shorts W 1). Open-loop gain bench ``ota_gain`` with rows at every
+       corner.
+     - ``ota_a0`` and ``ota_a0_swing`` rows (74.5 to 76.7 dB); ``dc`` and
+       ``wake_dc`` at ss_cold, which stay open while the ss_cold settling of
+       finding 10 is open.
+   * - 12
+     - The SC CMFB control node had no defined start, so the loop overloaded
+       for 5 to 30 cycles after the S/H reset, the dc bench skipped to cycle
+       40, and the first outputs after ready were 7 1 7 at tt and 5 3 7 0 7 at
+       ss_cold.
+     - medium
+     - A small continuous-time amplifier drives the control node while shr
+       is high, so the sense capacitors hold the converged charge when shr
+       falls. The dc bench reads its 64 outputs from the ready cycle.
+     - ``wake_deviation`` row (every output within 2 LSB of the input after
+       ready) at every corner; the dc rows from the ready cycle.
+   * - 13
+     - The first cut's CI took 206 CPU minutes with the trim bench stopping
+       at its search, and once b is measured the corner transients come on top.
+     - high
+     - Trim records of 46 cycles (4 of S/H reset, 22 at code 1000, 20 at the
+       chosen code), dc records of 74 cycles from the ready cycle, fewer kit
+       cells in the clock generator and DAC drivers.
+     - CPU minutes of the CI run in ``doc/simulation_cost.rst``.
+   * - 14
+     - A short pair at 60 fF of gate has gm ro of 15 to 25, so A0 would be 56
+       to 66 dB and the b spread over the corners about 0.3 %.
+     - high
+     - The pair is cascoded, the PMOS sources are L 1.05 and carry less
+       current because part of the pair current is injected at the cascode
+       nodes.
+     - ``ota_a0`` and ``ota_a0_swing`` rows at every corner.
+   * - 15
+     - CL/(beta gm) gave 1.65 ns where 2.3 ns was measured, because the series
+       switches and slewing add to it.
+     - high
+     - The settling rows judge the error left at the sampling instant in the
+       real network and clock, not a fitted time constant.
+     - ``settle_v_stage`` and ``settle_e_stage`` rows.
+   * - 16
+     - The CPU table undercounted the trim corner transients and came to
+       about 5,000 cycles.
+     - high
+     - b_untrimmed and b_trimmed come from one corner transient with the code
+       switched at cycle 26, and the tt search serves the tt corner.
+     - CPU minutes of the CI run in ``doc/simulation_cost.rst``.
