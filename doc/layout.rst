@@ -6,94 +6,173 @@ CAYEF array layout
 =========
 
 The drawn core of the macro is ``cayef_array``, every loop capacitor, switch
-and trim element of ``spice/cayef_array.spice``. It is placed and wired by
-``scripts/array_layout.tcl``, which Magic runs in batch with the kit's
-magicrc. ``make layout`` writes ``build/layout/cayef_array.gds``. The
-transistors come from the kit's Magic generators, and the script paints the
-MIM units, wires and vias itself. The switch sizes are held in one table at
-the top of the script, copied from the schematic.
+and trim element of ``spice/cayef_array.spice``. It is drawn by
+``scripts/array_layout.tcl``, which Magic runs in batch with the kit's magicrc,
+and ``make layout`` writes ``build/layout/cayef_array.gds``. The script draws
+the MIM units, the transistors, the wires and the vias itself. The switch table
+at its top repeats the schematic's widths, lengths, finger counts and nets, and
+the script stops with an error when the table and the schematic disagree.
+
+The layout is 188.0 um wide and 171.5 um high (32,242 um2). Its wiring adds up
+to 2,619 fF in the extraction, against 7,891 fF for the first pass.
 
 1.1 Floorplan
 -------------
 
-The layout is 331.7 um wide and 343.0 um high (113,760 um2). Its parts are
-listed below from top to bottom.
+The V stage lies in the lower half, with its top plates facing down and its
+bottom plates facing up, and the E stage lies in the upper half the other way
+round. The V and E lines meet only in the trunk between the two halves, so the
+summing nodes at the bottom and top edges see neither. The parts are listed
+below from bottom to top.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 80
+   :widths: 22 78
 
    * - Part
      - Contents
-   * - Top switch row
-     - Autozero switches MR1, CE top switches MAT and MBT, bridge resets MFR.
-       Clock tracks lie above the devices and summing-node tracks below them.
-   * - Top buses
-     - Metal5 buses s1p, vss, s1n, tan, tbn, vss, tbp and tap, lowest first
-   * - Unit grids
-     - The main grid of 36 by 4 units of 30 fF and, to its left, the trim grid
-       of 16 by 5 units of 2 um, each inside its own ring of dummy units
-   * - E-stage buses
-     - Metal5 buses s2p and s2n over a grounded metal4 shield
-   * - Landing tracks
-     - Metal3 tracks on which the bottom-plate lanes of both grids end
-   * - Switch rows
-     - Loop switches, DAC switches and two rows of trim switches, each with its
-       signal tracks above and its clock tracks below
-   * - Feedthroughs
-     - Metal2 lines at the left edge that join the tracks of one net in
-       different rows, each between two grounded lines
+   * - Row 1 region
+     - CE top, bridge-node and V-line tracks, and the phases of row 1
+   * - Row 1
+     - Bridge resets MFR between the two grids, CE top switches MAT and MBT
+       on either side of the CE columns, autozero switches MR1 at the right
+       end
+   * - Summing-node buses
+     - s1p and s1n on metal3 tracks at a 1.5 um pitch, each between vss
+       tracks
+   * - Grids
+     - Trim grid of 8 by 10 units of 2 um on the left, V grid of 24 by 4 units
+       of 30 fF on the right, each inside a ring of dummy units
+   * - V landing
+     - Tracks of the V grid's bottom plates, then the phases of the V row
+   * - V row
+     - Bottom-short, input, C2E and CE bank switches
+   * - Trunk
+     - E lines and inputs of the V row, V lines, references and phases of the
+       E row
+   * - E row
+     - MVS, the seven DAC reference pairs and shorts, then MVP and MVN
+   * - E landing
+     - Tracks of the E grid's bottom plates
+   * - E grid
+     - 24 by 2 units of 30 fF inside a dummy ring
+   * - s2 buses and row 9
+     - s2p and s2n, the autozero switches MR2 and their E-line and phase tracks
+   * - Trim rows
+     - Above the trim grid, left of the trunk and the E stage: one row for
+       each trim bit and one for the fixed unit
+
+The V lines rise on metal4 along the right edge of the V grid, from row 1 to
+the trunk, and the E lines rise along the right edge of the E grid, from the
+trunk to row 9. A second pair of E-line risers and the four phases rise
+between the trim and V columns, from the V landing and the trunk to the trim
+rows. vss and vdd tracks run to metal4 spines at the right edge and, for the
+trim rows and the trunk, at the left edge.
 
 1.2 Unit grids
 --------------
 
-Each column of the main grid carries one top-plate net, as given in the
-following table. The columns mirror about the centre of the grid, and the p
-and n columns of every branch alternate.
+Each column carries one top-plate net and up to four bottom-plate lanes on
+metal2 under its units. The columns of each grid are given in the following
+table. Each unit at column c and row r has a unit of the same branch and side
+at the column and row mirrored about the centre, so every branch but the DAC
+has its centroid at the centre of its grid on each side.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 50
+   :widths: 18 22 60
 
-   * - Columns
-     - Top plate
-     - Units
-   * - 0 to 5, 30 to 35
-     - s2p, s2n
-     - CV, Cf2 and DAC
-   * - 6 to 9, 26 to 29
-     - tap, tbn, tbp, tan
-     - CE banks, crossed (A B B A on each side)
-   * - 10 to 25
-     - s1p, s1n
-     - Cx, Cf1 and C2E
+   * - Grid
+     - Columns
+     - Top plates
+   * - V
+     - 0 to 7, 16 to 23
+     - s1p and s1n alternating (Cx, Cf1 and C2E; each column 2 C2E, 1 Cx and
+       1 Cf1 unit)
+   * - V
+     - 8 to 15
+     - tap, tbn, tbp, tan, tan, tbp, tbn, tap (CE banks crossed)
+   * - E
+     - 0 to 23
+     - s2p and s2n alternating, mirrored at the centre (CV, Cf2 and DAC); the
+       seven DAC units of a side fill eight slots and the spare sits on the
+       lane side of its column
+   * - Trim
+     - 0 to 3, 4 to 7
+     - ftp and ftn, the n side mirrored; the bridge units sit at the bottom of
+       columns 3 and 4
 
-Every branch but the DAC has its centroid exactly at the centre of the grid,
-on each side. The seven DAC units of a side fill eight slots, so their
-centroid lies 2.1 to 2.2 columns right of and 0.2 rows below the centre. The
-trim grid holds the p side in its left half and the n side, mirrored, in its
-right half, with the two bridge units side by side at the top of the middle
-columns. Every dummy unit has its top plate shorted to its bottom plate by a
-via3 on its tab, and sits on vss.
+The top plates of a column are joined by a metal4 strap that hops the dummy
+ring on metal5. The V-stage and trim straps leave downward to the summing-node
+buses and to the CE and bridge-node tracks under row 1, and the E-stage straps
+leave upward to the s2 buses. The bridge unit's bottom plate joins the strap
+above it through a via3 on a tab at its upper edge, so no bridge-node metal
+runs beside the bridge's top plate.
 
-1.3 Wiring
+The lanes leave the grid on the other side and change to metal4 beyond the
+ring, clear of every capm, so that they can cross the metal2 of the switch
+rows. The lanes of a column are 0.66 um apart, and the V and E lines take the
+last lane, 1.98 um from the first. Every dummy unit has its top plate shorted
+to its bottom plate by a via3 on its tab and sits on vss.
+
+1.3 Switches
+------------
+
+Every switch is a pair of an nfet and a pfet side by side, with a p tap on the
+left, the pfet in its own nwell and an n tap on the right. Neighbouring pairs
+are mirrored so that they share their taps. The net that goes up leaves from
+the top of the odd strips and the other net from the bottom of the even
+strips, on metal1 buses above and below the diffusion, and the gates are
+joined by poly bars under the fingers.
+
+The autozero switches MR1 and MR2, the CE top switches MAT and MBT and the CE
+sampling switches MAS and MBS are drawn quiet. Their drain contacts cover the
+far 40 % of each strip and their source contacts the near 40 %, fingers are
+at most 2 um wide, and a grounded metal1 strip lies over the channels, so the
+drain and source metal never face each other. Extractions of the MR1 pair
+alone, drawn by the script's procedures, and of the kit generator's device
+for comparison, both made as ``signoff extract`` makes them (scratch runs,
+not committed), gave the drain-to-source capacitances listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Pair
+     - Drain to source (fF)
+     - Per um of gate width (aF/um)
+   * - W 12 nfet and W 12 pfet, 6 fingers each
+     - 0.18
+     - 7.6
+   * - W 24 nfet and W 24 pfet, 12 fingers each
+     - 0.36
+     - 7.5
+   * - Kit generator, W 12 nfet alone, 2 fingers, full metal1
+     - 1.11
+     - 93
+
+The uncontacted part of each strip adds about 30 ohm to the MR1 nfet and
+50 ohm to its pfet, by hand from the diffusion sheet resistance, which is
+about 1 % of their on resistance. The extraction is capacitance only, so this
+is not in the simulated netlist. The other switches have contacts along the
+whole strip and fingers of at most 4 um.
+
+1.4 Wiring
 ----------
 
-The capm of each unit is contacted to a metal4 plate, and a metal4 strap over
-the left part of the column joins the plates. V-stage straps leave the grid
-upward and E-stage straps downward, each hopping the dummy ring on metal5, so
-that no summing node runs below the array next to an E line. The bottom plate
-has a tab below its capm that starts right of the strap, and a via2 on the tab
-drops to a metal2 lane under the column. The lanes end on the landing tracks.
+Each switch row has track regions above and below it. A region is a stack of
+metal3 tracks at a 0.65 um pitch. Outside the trim rows, summing nodes, CE
+tops, bottom plates, inputs, references and the V and E lines each have a vss
+track on both sides, and the long V- and E-line tracks of the landings and
+the trunk keep an empty pitch to those vss tracks as well. Phases and every
+track of the trim rows are unshielded. Drain, source, gate and tap terminals reach their tracks on
+metal2; lanes and top-plate straps reach theirs on metal4. Nets whose spans
+do not overlap share a track, which holds the DAC bottom plates to eight
+tracks.
 
-In a switch row the drain and source of each device rise on metal2 to the
-signal tracks, and the gate and body fall to the clock tracks, so that no
-clock line runs beside a summing-node track. The top row is mirrored, which
-keeps its clock tracks away from the top buses. Every signal track has a vss
-track on each side. Summing nodes and the trim's floating nodes lie farthest
-from the devices, where no other strap crosses them. The V and E lines lie
-nearest the devices, because the autozero switches join them to the summing
-nodes.
+Every port is labelled on one of its metal3 tracks, except vss and vdd, which
+are labelled on their right-hand spines, and the 28 DAC gates, which are
+labelled on short metal2 stubs below their pairs.
 
 2. Results
 ==========
@@ -113,59 +192,15 @@ results are given below.
    * - lvs
      - 380 devices and 66 ports match the schematic
    * - pex
-     - Capacitance only, 7.9 pF of wiring in all
-   * - spec, b_caps
-     - Missed at every corner, see section 3
-
-The extracted netlist ``build/extracted/cayef_array.spice`` (``signoff
-extract signoff/cayef_array.toml``) gives the following wiring capacitance on
-the summing nodes. Clock coupling is that of the switches on each node, whose
-gates lie beside their own drain and source metal.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 16 16 34 18
-
-   * - Node
-     - From eop (fF)
-     - From eon (fF)
-     - From clock lines (fF)
-     - To vss (fF)
-   * - s1p
-     - none
-     - none
-     - 3.07 (sat 0.61, sbt 0.61, rst1 0.51)
-     - 66.2
-   * - s1n
-     - none
-     - none
-     - 3.06
-     - 66.1
-   * - s2p
-     - 16.33
-     - 0.44
-     - 0.83 (rst2 0.48, rst2_b 0.36)
-     - 109.5
-   * - s2n
-     - 0.38
-     - 15.93
-     - 0.82
-     - 140.4
-
-The extraction holds no capacitor at all between a V-stage summing node and
-an E line, and its smallest capacitor is 1 aF. The coupling of s2p to eop
-(s2n to eon) lies in parallel with Cf2. Other couplings of note are s1p to
-s1n 21.3 fF and s2p to s2n 32.0 fF, mostly between neighbouring columns and
-along the E-stage buses, and ftp to s1p 4.9 fF (ftn to s1n 4.7 fF) beside the
-9.2 fF bridge unit.
+     - Capacitance only, 2,619 fF of wiring in all
+   * - spec, b_caps and b_caps_drawn
+     - Met at every corner, 0.99975 to 1.0014
 
 The bench ``benches/array_ratio.sp`` sets the array's switches as in each
 phase, drives a line pair differentially at 1 MHz and reads the current into
-a summing node held at 0.9 V. It prints Cf1 and Cf2, 2 g1 - g2 for each bank
-and side, GV for each side, and b = GV (2 g1 - g2) for each side with the trim
-at code 1000. The figures below come from the run above, and the schematic
-column from ``signoff sim signoff/cayef_array.toml array_ratio --corner tt
---schematic``.
+a summing node held at 0.9 V. The figures of the same run are given below for
+each side, p first; the schematic column comes from ``signoff sim
+signoff/cayef_array.toml array_ratio --corner tt --schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -178,41 +213,121 @@ column from ``signoff sim signoff/cayef_array.toml array_ratio --corner tt
      - ff_hot
    * - Cf1 (fF)
      - 239.6
-     - 255.5
-     - 296.3
-     - 218.8
-   * - 2 g1 - g2
+     - 251.2
+     - 292.0
+     - 214.6
+   * - 2 g1 - g2, bank A
      - 1.002
-     - 0.9854 to 0.9869
-     - 0.9877 to 0.9891
-     - 0.9826 to 0.9842
+     - 1.0034, 0.9987
+     - 1.0034, 0.9991
+     - 1.0034, 0.9981
    * - GV
      - 1.000
-     - 0.9842 to 0.9886
-     - 0.9863 to 0.9903
-     - 0.9816 to 0.9866
+     - 0.9963, 1.0020
+     - 0.9967, 1.0019
+     - 0.9958, 1.0022
    * - b_caps
      - 1.002
-     - 0.9712 to 0.9744
-     - 0.9755 to 0.9782
-     - 0.9659 to 0.9696
+     - 1.0002, 1.0011
+     - 1.0005, 1.0014
+     - 0.9997, 1.0008
+
+b moves by +0.03 % from tt to ss_cold and by -0.04 % from tt to ff_hot on
+either side. Each unit carries about 1.56 fF of wiring between its own plates,
+which leaves the ratios alone. Beyond that share, Cf1 carries 0.15 fF (s1p) and
+0.14 fF (s1n), and Cf2 carries 0.28 fF (s2p) and 0.24 fF (s2n), mostly the
+autozero switch.
+
+The extracted netlist ``build/extracted/cayef_array.spice`` (``signoff extract
+signoff/cayef_array.toml``) gives the wiring capacitance of the following
+table. For a summing node, the capacitance to the bottom plates of its own
+units is counted as part of the units; for a V or E line, eight times the
+per-unit share of Cx or CV is counted so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Net
+     - All wiring (fF)
+     - Own units (fF)
+     - Beyond the units (fF)
+     - Aim (fF)
+   * - s1p, s1n
+     - 119.9, 119.5
+     - 50.2, 50.2
+     - 69.7, 69.3
+     - 80
+   * - s2p, s2n
+     - 94.0, 94.7
+     - 35.0, 35.1
+     - 59.0, 59.6
+     - 60
+   * - vop, von
+     - 105.2, 110.4
+     - 12.4, 12.4
+     - 92.8, 98.0
+     - 120
+   * - eop, eon
+     - 133.8, 147.5
+     - 12.0, 12.1
+     - 121.8, 135.5
+     - 150
+   * - p1, p1_b
+     - 93.8, 90.2
+     -
+     - 93.8, 90.2
+     - 100
+   * - p2, p2_b
+     - 97.3, 90.7
+     -
+     - 97.3, 90.7
+     - 100
+
+The same netlist gives the following couplings between each summing node and
+every net other than its own units' bottom plates, in fF. No E line couples to
+s1p or s1n at all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Node
+     - Couplings (fF)
+   * - s1p
+     - vss 47.0, s1n 16.4, ftp 1.40, b2en 0.65, tap 0.41, tbp 0.41, vdd 0.40,
+       sat 0.35, sbt 0.34, von 0.33, rst1 0.28, sbt_b 0.28, sat_b 0.28,
+       ftn 0.27, bxn 0.27, rst1_b 0.25, tan 0.17, tbn 0.17, bt3p 0.03,
+       bfp 0.02
+   * - s1n
+     - vss 44.2, s1p 16.4, tap 2.38, ftn 1.72, b2ep 0.65, tan 0.41, tbn 0.41,
+       vdd 0.39, sbt 0.36, sat 0.35, vop 0.32, rst1 0.28, sat_b 0.28,
+       sbt_b 0.28, bxp 0.27, rst1_b 0.25, bap 0.17, tbp 0.16, ftp 0.05,
+       bfn 0.02, bt3n 0.01
+   * - s2p
+     - vss 41.5, s2n 16.1, eon 0.27, rst2 0.25, bvn 0.22, rst2_b 0.20,
+       vdd 0.09, p2_b 0.09, d0p to d6p 0.02 to 0.05 each
+   * - s2n
+     - vss 42.2, s2p 16.1, eop 0.27, rst2 0.26, bvp 0.21, rst2_b 0.21,
+       vdd 0.09, d0n to d6n 0.02 to 0.05 each
+
+``make layout`` took 2.1 s of CPU time and the sign-off run above 24.7 s, on
+the machine where the figures were made.
 
 3. Open points
 ==============
 
-The row b_caps requires b from the array's capacitances to lie between 0.99
-and 1.01, so that the trim (-1.4 % to +1.6 % about code 1000) can reach b = 1
-after the OTA gain loss. The drawn array gives 0.966 to 0.978. Every unit
-carries about 1.55 fF of wiring between its plates, which leaves the ratios
-alone, but Cf1 carries 4.7 fF and Cf2 3.7 fF more than their share. About
-2.5 fF of each is the drain and source metal of the W 12 autozero switch
-(MR1, MR2) inside the kit's device layout, and the rest is their straps. This
-excess does not scale with the MIM corner, so b also moves by +0.4 % at
-ss_cold and -0.5 % at ff_hot against tt, more than the drift budget. The fix
-belongs to the schematic (a larger C2E share or fixed trim offset, or smaller
-autozero switches) and was not made here.
+The per-side ratios 2 g1 - g2 and GV differ between p and n by about 0.5 %,
+and their products, b, by 0.1 %. The V and E lines couple to the shorted
+bottom-plate pairs of Cx, C2E and CV through lanes and tracks that are not
+mirror images between the two sides, because the lanes sit at the same
+offsets in every column. The charge they inject is common-mode, so it cancels
+in the differential loop, but the bench, which reads each side alone, sees it.
 
-The trim grid is mirrored rather than interleaved. The bridge sees 4.9 fF of
-wiring to the summing node beside its 9.2 fF, against about 50 fF of wiring
-on the whole floating node, which enlarges the trim step by about a third.
-Neither was simulated in the loop.
+The CE columns 8 and 15 (tap) stand next to the s1n columns 7 and 16, which
+puts 2.4 fF between s1n and tap and none between s1p and tan. The bridge node
+ftp has 1.40 fF to s1p, about 0.7 fF beyond the bridge unit's own share,
+which enlarges the trim step by about 7 %. Neither was simulated in the loop.
+
+The DAC gate ports are labelled inside the layout rather than at its edge, so
+the level above must reach them through the E row.

@@ -173,133 +173,99 @@ set switches {
     MD6S2   pfet_01v8_lvt      1  0.35  1  d6p      p2_b     d6n      vdd
 }
 
-# switch rows, the top row above the array and the others below it
-set switch_rows {
-    top {
-        MFRP1 MFRP2 MFRN1 MFRN2 MBTP1 MBTP2 MATP1 MATP2
-        MR1P1 MR1P2 MR1N1 MR1N2 MATN1 MATN2 MBTN1 MBTN2
-    }
-    loop {
-        MVP1 MVP2 MVS1 MVS2 MVN1 MVN2 MR2P1 MR2P2
-        MASP1 MASP2 MADS1 MADS2 MASN1 MASN2 MBSP1 MBSP2 MBDS1 MBDS2 MBSN1 MBSN2
-        MXIP1 MXIP2 MXS1 MXS2 MXIN1 MXIN2 M2EP1 M2EP2 M2ES1 M2ES2 M2EN1 M2EN2
-        MR2N1 MR2N2
-    }
-    dac {
-        MD0P1 MD0P2 MD0S1 MD0S2 MD0N2 MD0N1 MD1P1 MD1P2 MD1S1 MD1S2 MD1N2 MD1N1
-        MD2P1 MD2P2 MD2S1 MD2S2 MD2N2 MD2N1 MD3P1 MD3P2 MD3S1 MD3S2 MD3N2 MD3N1
-        MD4P1 MD4P2 MD4S1 MD4S2 MD4N2 MD4N1 MD5P1 MD5P2 MD5S1 MD5S2 MD5N2 MD5N1
-        MD6P1 MD6P2 MD6S1 MD6S2 MD6N2 MD6N1
-    }
-    trim_low {
-        MI0N MI0P MI1N MI1P MI2N MI2P MI3N MI3P
-        MFXP1 MFXP2 MFXS1 MFXS2 MFXN1 MFXN2
-        MT0P1 MT0P2 MT0P3 MT0P4 MT0P5 MT0P6 MT0S1 MT0S2
-        MT0N1 MT0N2 MT0N3 MT0N4 MT0N5 MT0N6
-        MT1P1 MT1P2 MT1P3 MT1P4 MT1P5 MT1P6 MT1S1 MT1S2
-        MT1N1 MT1N2 MT1N3 MT1N4 MT1N5 MT1N6
-    }
-    trim_high {
-        MT2P1 MT2P2 MT2P3 MT2P4 MT2P5 MT2P6 MT2S1 MT2S2
-        MT2N1 MT2N2 MT2N3 MT2N4 MT2N5 MT2N6
-        MT3P1 MT3P2 MT3P3 MT3P4 MT3P5 MT3P6 MT3S1 MT3S2
-        MT3N1 MT3N2 MT3N3 MT3N4 MT3N5 MT3N6
-    }
-}
+# The autozero switches lie across Cf1 and Cf2, and the CE bank switches touch
+# a held charge, so these are drawn quiet: drain contacts at the far end of
+# their strips and source contacts at the near end, fingers of at most 2 um and
+# a grounded metal1 strip over the channels. Drain and source metal then never
+# face each other. The other switches keep contacts along the whole strip.
+# Fingers wider than their limit are split, so a device can have more drawn
+# fingers than the table gives; the total width is the table's.
+set quiet_switches {MR1* MR2* MAT* MBT* MAS* MBS*}
+set finger_limit   {quiet 2.0 plain 4.0}
+set quiet_cover    0.4
 
 # ==============================================================================
 # Unit grids
 # ==============================================================================
 
-# Main grid, 36 columns of 4 units inside a dummy ring. Each column holds one
-# top-plate net, then the bottom-plate nets of rows 0 to 3 ("-" is a spare unit
-# shorted to vss). Every branch but the DAC has its centroid at the centre of
-# the grid; the seven DAC units of a side fill eight slots, so their centroid
-# lies two columns right of it.
-set main_columns {
-    s2p {bvp  eop  eop  bvp}
-    s2n {bvn  eon  eon  bvn}
-    s2p {d0n  bvp  bvp  -}
-    s2n {d0p  bvn  bvn  -}
-    s2p {eop  d2n  d4n  eop}
-    s2n {eon  d2p  d4p  eon}
+# Each column holds one top-plate net, then the bottom-plate nets of its rows,
+# lowest first ("-" is a spare unit shorted to vss). Every branch has its
+# centroid at the centre of its grid on each side, because each unit at column
+# c and row r has a unit of the same branch at the mirrored column and row.
+# The seven DAC units of a side fill eight slots, and the spare sits where its
+# top plate does not block the column's exit.
+
+# V stage, tops leave downward and lanes upward
+set v_columns {
+    s1p {b2ep bxp  vop  b2ep}
+    s1n {b2en von  bxn  b2en}
+    s1p {b2ep vop  bxp  b2ep}
+    s1n {b2en bxn  von  b2en}
+    s1p {b2ep bxp  vop  b2ep}
+    s1n {b2en von  bxn  b2en}
+    s1p {b2ep vop  bxp  b2ep}
+    s1n {b2en bxn  von  b2en}
     tap {bap  bap  bap  bap}
     tbn {bbn  bbn  bbn  bbn}
     tbp {bbp  bbp  bbp  bbp}
     tan {ban  ban  ban  ban}
-    s1p {b2ep bxp  vop  b2ep}
-    s1n {b2en bxn  von  b2en}
-    s1p {b2ep vop  bxp  b2ep}
-    s1n {b2en von  bxn  b2en}
-    s1p {b2ep vop  bxp  b2ep}
-    s1n {b2en von  bxn  b2en}
-    s1p {b2ep bxp  vop  b2ep}
-    s1n {b2en bxn  von  b2en}
-    s1n {b2en bxn  von  b2en}
-    s1p {b2ep bxp  vop  b2ep}
-    s1n {b2en von  bxn  b2en}
-    s1p {b2ep vop  bxp  b2ep}
-    s1n {b2en von  bxn  b2en}
-    s1p {b2ep vop  bxp  b2ep}
-    s1n {b2en bxn  von  b2en}
-    s1p {b2ep bxp  vop  b2ep}
     tan {ban  ban  ban  ban}
     tbp {bbp  bbp  bbp  bbp}
     tbn {bbn  bbn  bbn  bbn}
     tap {bap  bap  bap  bap}
-    s2n {eon  d5p  d3p  eon}
-    s2p {eop  d5n  d3n  eop}
-    s2n {d6p  bvn  bvn  d1p}
-    s2p {d6n  bvp  bvp  d1n}
-    s2n {bvn  eon  eon  bvn}
-    s2p {bvp  eop  eop  bvp}
+    s1n {b2en von  bxn  b2en}
+    s1p {b2ep bxp  vop  b2ep}
+    s1n {b2en bxn  von  b2en}
+    s1p {b2ep vop  bxp  b2ep}
+    s1n {b2en von  bxn  b2en}
+    s1p {b2ep bxp  vop  b2ep}
+    s1n {b2en bxn  von  b2en}
+    s1p {b2ep vop  bxp  b2ep}
 }
 
-# Trim grid of 2 um units, 16 columns of 5. "bridge" is the bridge unit, whose
-# top plate is the summing node and whose bottom plate is ftp (ftn).
+# E stage, tops leave upward and lanes downward
+set e_columns {
+    s2p {bvp  eop}
+    s2n {bvn  eon}
+    s2p {eop  d0n}
+    s2n {eon  d0p}
+    s2p {d1n  bvp}
+    s2n {d1p  bvn}
+    s2p {bvp  eop}
+    s2n {bvn  eon}
+    s2p {eop  d2n}
+    s2n {eon  d2p}
+    s2p {-    bvp}
+    s2n {-    bvn}
+    s2n {bvn  d6p}
+    s2p {bvp  d6n}
+    s2n {d5p  eon}
+    s2p {d5n  eop}
+    s2n {eon  bvn}
+    s2p {eop  bvp}
+    s2n {bvn  d4p}
+    s2p {bvp  d4n}
+    s2n {d3p  eon}
+    s2p {d3n  eop}
+    s2n {eon  bvn}
+    s2p {eop  bvp}
+}
+
+# Trim grid of 2 um units, tops leave downward. The p side fills the left half
+# and the n side, mirrored, the right. The bridge unit ("bridge") has the
+# summing node on its top plate and the floating node on its bottom plate; it
+# sits next to the exit, and its bottom plate joins the strap above it.
 set trim_columns {
-    ftp {vss  vss  vss  vss  vss}
-    ftp {vss  vss  vss  vss  vss}
-    ftp {vss  vss  vss  vss  vss}
-    ftp {vss  vss  vss  vss  vss}
-    ftp {-    bt3p bt3p bt3p bt3p}
-    ftp {vss  bt3p bt3p bt3p bt3p}
-    ftp {-    bt2p bt2p bt2p bt2p}
-    ftp {bt1p bt1p bt0p bfp  bridge}
-    ftn {bt1n bt1n bt0n bfn  bridge}
-    ftn {-    bt2n bt2n bt2n bt2n}
-    ftn {vss  bt3n bt3n bt3n bt3n}
-    ftn {-    bt3n bt3n bt3n bt3n}
-    ftn {vss  vss  vss  vss  vss}
-    ftn {vss  vss  vss  vss  vss}
-    ftn {vss  vss  vss  vss  vss}
-    ftn {vss  vss  vss  vss  vss}
+    ftp {vss  vss  vss  vss  vss  vss  vss  vss  vss  vss}
+    ftp {vss  vss  vss  vss  vss  bt0p vss  vss  vss  -}
+    ftp {bt3p bt3p bt3p bt3p bt2p bt2p bt3p bt3p bt3p bt3p}
+    ftp {bridge bfp bt1p bt2p vss vss bt2p bt1p vss -}
+    ftn {bridge bfn bt1n bt2n vss vss bt2n bt1n vss -}
+    ftn {bt3n bt3n bt3n bt3n bt2n bt2n bt3n bt3n bt3n bt3n}
+    ftn {vss  vss  vss  vss  vss  bt0n vss  vss  vss  -}
+    ftn {vss  vss  vss  vss  vss  vss  vss  vss  vss  vss}
 }
 set bridge_top {ftp s1p ftn s1n}
-
-# Top-plate buses above the array, lowest first. The CE columns lie outside
-# the summing-node columns, so neither group's straps pass under the other's
-# buses, and grounded buses part the p and n groups.
-set top_buses {s1p vss s1n tan tbn vss tbp tap}
-set bottom_buses {s2p s2n}
-
-set ports {
-    inp inn s1p s1n vop von s2p s2n eop eon refp refn
-    dhp0 dhp1 dhp2 dhp3 dhp4 dhp5 dhp6 dlp0 dlp1 dlp2 dlp3 dlp4 dlp5 dlp6
-    dhn0 dhn1 dhn2 dhn3 dhn4 dhn5 dhn6 dln0 dln1 dln2 dln3 dln4 dln5 dln6
-    rst1 rst1_b rst2 rst2_b p1 p1_b p2 p2_b sat sat_b sas sas_b sad sad_b
-    sbt sbt_b sbs sbs_b sbd sbd_b trim3 trim2 trim1 trim0 vdd vss
-}
-
-# sort order of the tracks in a region; nets not listed follow by name
-set track_order {
-    refp refn inp inn bxp bxn b2ep b2en bap ban bbp bbn bvp bvn
-    s1p s1n s2p s2n tap tan tbp tbn vop von eop eon ftp ftn
-    rst1 rst1_b rst2 rst2_b sat sat_b sbt sbt_b sas sas_b sbs sbs_b sad sad_b
-    sbd sbd_b p1 p1_b p2 p2_b
-}
-set summing_nodes {s1p s1n s2p s2n}
-set shielded_nets [concat $summing_nodes ftp ftn]
 
 # ==============================================================================
 # Geometry
@@ -307,34 +273,42 @@ set shielded_nets [concat $summing_nodes ftp ftn]
 
 # Pitches keep neighbouring MIM bottom plates 1.2 um apart and unrelated metal3
 # 1.34 um from every capm. Lanes are the metal2 bottom-plate wires under a
-# column, strap is the metal4 top-plate wire, short the via3 of a dummy and tab
-# the left end of the plate's tab, all as offsets from the unit centre. The
-# trim grid keeps whole tabs, because its narrow units need every lane.
-set main_grid {
-    size 3.72  pitch_x 5.32  pitch_y 5.92  x0 0.0    y0 0.0
-    lanes {-0.1 0.5 1.1 1.7}  strap -1.3   strap_width 0.8  short 1.3  tab -0.6
+# column, 0.66 um apart so that they can continue side by side on metal4,
+# strap is the metal4 top-plate wire, short the via3 of a dummy and tab the
+# left end of the plate's tab, all as offsets from the unit centre.
+set v_grid {
+    size 3.72  pitch_x 5.32  pitch_y 5.92  x0 0.0     y0 0.0
+    lanes {-0.35 0.31 0.97 1.63}  strap -1.3   strap_width 0.8  short 1.3  tab -0.6
+    exit down
+}
+set e_grid {
+    size 3.72  pitch_x 5.32  pitch_y 5.92  x0 0.0     y0 0.0
+    lanes {-0.35 0.31 0.97 1.63}  strap -1.3   strap_width 0.8  short 1.3  tab -0.6
+    exit up
 }
 set trim_grid {
-    size 2.0   pitch_x 3.6   pitch_y 4.2   x0 -67.46 y0 4.4
-    lanes {-0.75 -0.2 0.35 0.9}  strap -0.45  strap_width 0.6  short 0.7  tab -1.2
+    size 2.0   pitch_x 3.6   pitch_y 4.2   x0 -43.0   y0 -0.86
+    lanes {-0.99 -0.33 0.33 0.99}  strap -0.45  strap_width 0.6  short 0.7  tab -1.2
+    exit down
 }
 
-set top_bus_y0     35.6
-set bus_pitch      3.2
-set bottom_bus_y0  -6.1
-set landing_y0     -11.8
-set track_pitch    0.8
-set feed_x0        -72.0
-set feed_pitch     0.6
+# track regions: metal3 width and pitch
+set track_width  0.34
+set track_pitch  0.65
+set bus_width    0.4
+set bus_pitch    1.5
 
-# the top row starts with the bridge resets, over the trim grid's ftp and ftn
-# risers, and its summing-node switches then lie over the bus risers
-set top_row_x      -48.0
+# spines: vertical metal4 that tie every vss and vdd track of a side
+set spine_left   {vss -46.2 vdd -45.4}
+set spine_right  {vss 140.4 vdd 141.2}
 
-# One riser from each top bus to the top switch row, over the E-stage columns,
-# which have no strap above the array. Each bus reaches left to its own riser
-# only, so no riser passes under another signal bus.
-set riser_x {s1p 12.0 s1n 15.0 tan 19.0 tbn 22.0 tbp 25.0 tap 28.0}
+# risers between the trunk and the outer switch rows: V lines on the right of
+# the V grid, E lines on the right of the E grid, and the E lines and phases
+# of the trim switches between the trim and V columns
+set riser_x {
+    vop 136.6 von 137.4 eop 138.2 eon 139.0
+    eop_trim -8.7 eon_trim -7.7 p1 -6.7 p1_b -5.7 p2 -4.7 p2_b -3.7
+}
 
 # ==============================================================================
 # Drawing helpers
@@ -354,12 +328,6 @@ proc rect {layer x0 y0 x1 y1} {
 proc centred {layer x y width height} {
     rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
-proc mcon {x y} {
-    centred li $x $y 0.17 0.17
-    centred m1 $x $y 0.26 0.32
-    centred mcon $x $y 0.17 0.17
 }
 
 proc via1 {x y} {
@@ -394,10 +362,172 @@ proc horizontal {layer y x0 x1 width} {
     rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
 }
 
-# every wire end that a track must reach, by region: {net y x layer}
-proc reach {net region y x {layer m2}} {
-    global reaches
-    dict lappend reaches $region [list $net $y $x $layer]
+# ==============================================================================
+# Track regions
+# ==============================================================================
+
+# A region is a stack of metal3 tracks laid from y in direction dir. Each row
+# holds one net, or several nets on disjoint spans ("ftp vop"). Side names the
+# spines that its vss and vdd tracks run to (left, right or both). Returns the
+# height just past the last row.
+proc region {name y dir side rows {pitch ""} {width ""}} {
+    global regions track_pitch track_width
+    if {$pitch eq ""} { set pitch $track_pitch }
+    if {$width eq ""} { set width $track_width }
+    set list {}
+    foreach row $rows {
+        lappend list [list $row $y]
+        set y [expr {$y + $dir * $pitch}]
+    }
+    dict set regions $name [dict create rows $list width $width dir $dir side $side]
+    return [expr {$y - $dir * ($pitch - $width / 2.0)}]
+}
+
+# height of net's track in region; vss and vdd take the row nearest to y
+proc track_y {region net {y ""}} {
+    global regions
+    set best ""
+    foreach item [dict get $regions $region rows] {
+        lassign $item row ytrack
+        if {$net ni $row} continue
+        if {$y eq ""} { return $ytrack }
+        if {$best eq "" || abs($ytrack - $y) < abs($best - $y)} { set best $ytrack }
+    }
+    if {$best eq ""} { error "region $region has no track for $net" }
+    return $best
+}
+
+# a wire end that must reach its net's track: metal2 from below, or metal4
+proc reach {net region x y {layer m2}} {
+    global reaches stub_nets stubs row_side
+    if {[info exists stub_nets] && $net in $stub_nets} {
+        lappend stubs [list $net $x $y [expr {-$row_side}]]
+        return
+    }
+    set ytrack [track_y $region $net $y]
+    dict lappend reaches $region [list $net $x $y $ytrack $layer]
+}
+
+# a vertical metal4 riser of net at x through every listed region
+proc riser {net x regions} {
+    global risers
+    lappend risers [list $net $x $regions]
+}
+
+# Draws every track. A track spans its reaches and risers; a vss row spans its
+# neighbours, and vss and vdd tracks run on to their side's spine.
+proc draw_tracks {} {
+    global regions reaches risers spine_left spine_right track_labels spine_points
+    set spans [dict create]
+    dict for {region data} $regions {
+        foreach item [expr {[dict exists $reaches $region] ? [dict get $reaches $region] : {}}] {
+            lassign $item net x y ytrack layer
+            dict lappend spans "$region $net $ytrack" $x
+        }
+    }
+    foreach item $risers {
+        lassign $item net x list
+        foreach region $list {
+            foreach row [dict get $regions $region rows] {
+                lassign $row nets ytrack
+                if {$net in $nets} { dict lappend spans "$region $net $ytrack" $x }
+            }
+        }
+    }
+
+    dict for {region data} $regions {
+        set rows [dict get $data rows]
+        set width [dict get $data width]
+        set extent {}
+        foreach row $rows {
+            lassign $row nets ytrack
+            set lo ""
+            set hi ""
+            set taken {}
+            foreach net $nets {
+                if {$net eq "" || ![dict exists $spans "$region $net $ytrack"]} continue
+                set xs [dict get $spans "$region $net $ytrack"]
+                set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}]
+                set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
+                foreach span $taken {
+                    if {$x0 < [lindex $span 1] + 1.0 && $x1 > [lindex $span 0] - 1.0} {
+                        error "tracks of $nets overlap in $region"
+                    }
+                }
+                lappend taken [list $x0 $x1]
+                if {$lo eq "" || $x0 < $lo} { set lo $x0 }
+                if {$hi eq "" || $x1 > $hi} { set hi $x1 }
+                if {$net ni {vss vdd}} {
+                    horizontal m3 $ytrack $x0 $x1 $width
+                    dict set track_labels $net [list $ytrack $x0]
+                }
+            }
+            lappend extent [list $nets $ytrack $lo $hi]
+        }
+
+        # vss and vdd rows span their neighbours and run to the spine
+        set count [llength $extent]
+        set side [dict get $data side]
+        for {set index 0} {$index < $count} {incr index} {
+            lassign [lindex $extent $index] nets ytrack lo hi
+            if {[lindex $nets 0] ni {vss vdd}} continue
+            set net [lindex $nets 0]
+            foreach other [list [expr {$index - 1}] [expr {$index + 1}]] {
+                if {$other < 0 || $other >= $count} continue
+                lassign [lindex $extent $other] - - olo ohi
+                if {$olo eq ""} continue
+                if {$lo eq "" || $olo < $lo} { set lo $olo }
+                if {$hi eq "" || $ohi > $hi} { set hi $ohi }
+            }
+            if {$lo eq ""} continue
+            foreach end {left right} {
+                if {$side ne $end && $side ne "both"} continue
+                set spine [dict get [expr {$end eq "left" ? $spine_left : $spine_right}] $net]
+                set lo [expr {min($lo, $spine - 0.3)}]
+                set hi [expr {max($hi, $spine + 0.3)}]
+                via3 $spine $ytrack
+                dict lappend spine_points "$end $net" $ytrack
+            }
+            horizontal m3 $ytrack $lo $hi $width
+        }
+    }
+
+    # reaches
+    dict for {region list} $reaches {
+        foreach item $list {
+            lassign $item net x y ytrack layer
+            if {$layer eq "m4"} {
+                vertical m4 $x $y $ytrack 0.3
+                via3 $x $ytrack
+            } else {
+                vertical m2 $x $y $ytrack 0.26
+                via2 $x $ytrack
+            }
+        }
+    }
+
+    # risers
+    foreach item $risers {
+        lassign $item net x list
+        set ys {}
+        foreach region $list {
+            foreach row [dict get $regions $region rows] {
+                lassign $row nets ytrack
+                if {$net in $nets} {
+                    via3 $x $ytrack
+                    lappend ys $ytrack
+                }
+            }
+        }
+        vertical m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+    }
+
+    # spines
+    dict for {key ys} $spine_points {
+        lassign $key side net
+        set x [dict get [expr {$side eq "left" ? $spine_left : $spine_right}] $net]
+        vertical m4 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] 0.4
+    }
 }
 
 # ==============================================================================
@@ -406,13 +536,18 @@ proc reach {net region y x {layer m2}} {
 
 # One unit. The plate's tab below the capm carries the lane via2 or the via3
 # of a dummy's short, and starts right of the strap so that the strap crosses
-# no bottom plate on its way past.
-proc unit {grid x y} {
+# no bottom plate on its way past. A bridge unit gets its tab above the capm.
+proc unit {grid x y {above 0}} {
     set half [expr {[dict get $grid size] / 2.0}]
     rect m3 [expr {$x - $half - 0.2}] [expr {$y - $half - 0.2}] \
         [expr {$x + $half + 0.2}] [expr {$y + $half + 0.2}]
-    rect m3 [expr {$x + [dict get $grid tab]}] [expr {$y - $half - 0.8}] \
-        [expr {$x + $half + 0.2}] [expr {$y - $half}]
+    if {$above} {
+        rect m3 [expr {$x + [dict get $grid tab]}] [expr {$y + $half}] \
+            [expr {$x + $half + 0.2}] [expr {$y + $half + 0.8}]
+    } else {
+        rect m3 [expr {$x + [dict get $grid tab]}] [expr {$y - $half - 0.8}] \
+            [expr {$x + $half + 0.2}] [expr {$y - $half}]
+    }
     centred mimcap $x $y [expr {2 * $half}] [expr {2 * $half}]
     centred m4 $x $y [expr {2 * $half - 0.3}] [expr {2 * $half - 0.3}]
     centred mimcc $x $y [expr {2 * $half - 0.4}] [expr {2 * $half - 0.4}]
@@ -430,9 +565,12 @@ proc short_unit {grid x y} {
     via3 $shortx $taby
 }
 
-# Draws a grid with its dummy ring. Returns the exits as {net x y direction},
-# the top of each column strap after it has hopped the ring on metal5.
-proc draw_grid {grid columns} {
+# Draws a grid with its dummy ring. The top plates of each column leave toward
+# the grid's exit side: the strap hops the ring on metal5 and its far end is
+# returned as {net x y}. Lanes leave the other way, change to metal4 past the
+# ring, clear of every capm, and reach landing_region, or the region that
+# lane_regions names for their net.
+proc draw_grid {grid columns landing_region {lane_regions {}}} {
     set pitchx [dict get $grid pitch_x]
     set pitchy [dict get $grid pitch_y]
     set x0 [dict get $grid x0]
@@ -441,11 +579,15 @@ proc draw_grid {grid columns} {
     set strapw [dict get $grid strap_width]
     set half [expr {[dict get $grid size] / 2.0}]
     set plate [expr {$half - 0.15}]
+    set down [expr {[dict get $grid exit] eq "down"}]
     set count [expr {[llength $columns] / 2}]
     set rows [llength [lindex $columns 1]]
+    set ytop [expr {$y0 + ($rows + 1) * $pitchy}]
+    set lane_end [expr {$down ? $ytop : $y0}]
+    set lane_turn [expr {$lane_end + ($down ? 1 : -1) * ($half + 1.75)}]
     set exits {}
 
-    # dummy ring
+    # dummy ring, its plates linked on metal4
     for {set column 0} {$column <= $count + 1} {incr column} {
         foreach row [list 0 [expr {$rows + 1}]] {
             set x [expr {$x0 + $column * $pitchx}]
@@ -468,8 +610,8 @@ proc draw_grid {grid columns} {
             }
             via2 $lanex [tab_y $grid $y]
         }
-        vertical m2 $lanex $y0 [expr {[tab_y $grid [expr {$y0 + ($rows + 1) * $pitchy}]] + 0.2}] 0.3
-        reach vss landing $y0 $lanex
+        vertical m2 $lanex [expr {min([tab_y $grid $y0], $lane_turn)}] [expr {max([tab_y $grid $ytop], $lane_turn)}] 0.3
+        lane_turn $lanex $lane_turn vss $landing_region $lane_regions
     }
 
     # active columns
@@ -479,7 +621,8 @@ proc draw_grid {grid columns} {
         set x [expr {$x0 + ($index + 1) * $pitchx}]
         set strapx [expr {$x + [dict get $grid strap]}]
 
-        # lanes, vss first so that it keeps clear of the short via3
+        # Lanes, vss first so that it keeps clear of the short via3. The V and
+        # E lines take the last lane, away from the other bottom plates.
         set nets {}
         foreach net $bottoms {
             if {$net eq "-"} { set net vss }
@@ -491,30 +634,46 @@ proc draw_grid {grid columns} {
         if {[llength $nets] > [llength $lanes]} {
             error "column $index of the grid needs [llength $nets] lanes"
         }
-        set lanetop [dict create]
+        foreach net $nets {
+            if {$net in {vop von eop eon}} {
+                set nets [lsearch -all -inline -not $nets $net]
+                while {[llength $nets] < [llength $lanes] - 1} { lappend nets "" }
+                lappend nets $net
+            }
+        }
+        set lanestart [dict create]
 
         set active {}
+        set bridge_row ""
         for {set row 0} {$row < $rows} {incr row} {
             set y [expr {$y0 + ($row + 1) * $pitchy}]
             set net [lindex $bottoms $row]
+            if {$net eq "bridge"} {
+                unit $grid $x $y 1
+                set bridge_row $row
+                continue
+            }
             unit $grid $x $y
             if {$net eq "-"} {
                 short_unit $grid $x $y
                 set net vss
-            } elseif {$net eq "bridge"} {
-                set bridge_row $row
-                continue
             } else {
                 lappend active $row
             }
             set lanex [expr {$x + [lindex $lanes [lsearch $nets $net]]}]
             via2 $lanex [tab_y $grid $y]
-            dict set lanetop $net [tab_y $grid $y]
+            set ytab [tab_y $grid $y]
+            if {![dict exists $lanestart $net] || \
+                    ($down ? $ytab < [dict get $lanestart $net] : $ytab > [dict get $lanestart $net])} {
+                dict set lanestart $net $ytab
+            }
         }
-        dict for {net ytop} $lanetop {
-            set lanex [expr {$x + [lindex $lanes [lsearch $nets $net]]}]
-            vertical m2 $lanex $y0 [expr {$ytop + 0.2}] 0.3
-            reach $net landing $y0 $lanex
+        dict for {net ystart} $lanestart {
+            set lane [lsearch $nets $net]
+            set lanex [expr {$x + [lindex $lanes $lane]}]
+            set turn [expr {$lane_turn + ($down ? 1 : -1) * ($lane % 2) * 0.9}]
+            vertical m2 $lanex [expr {min($ystart, $turn) - 0.2}] [expr {max($ystart, $turn) + 0.2}] 0.3
+            lane_turn $lanex $turn $net $landing_region $lane_regions
         }
 
         # top-plate strap over the active units
@@ -524,264 +683,291 @@ proc draw_grid {grid columns} {
         set ylast [expr {$y0 + ($last + 1) * $pitchy}]
         vertical m4 $strapx $yfirst $ylast $strapw
 
-        if {[info exists bridge_row]} {
-            # The bridge sits above its own column's units. Its bottom plate
-            # joins the strap below through a via3 on its tab, and the link to
-            # the next column runs mid-gap, 1.7 um clear of the bridge's top
-            # plate, because every fF there adds to the 9.2 fF bridge.
+        if {$bridge_row ne ""} {
+            # The bridge sits at the exit end of its column. Its bottom plate
+            # joins the strap above through a via3 on its upper tab, and the
+            # strap links to the next column in the gap above the first
+            # active unit, clear of the bridge's top plate.
             set ybridge [expr {$y0 + ($bridge_row + 1) * $pitchy}]
-            set taby [tab_y $grid $ybridge]
+            set taby [expr {$ybridge + $half + 0.4}]
             via3 $strapx $taby
-            vertical m4 $strapx $ylast $taby $strapw
+            vertical m4 $strapx $taby $yfirst $strapw
             set neighbour [expr {$top eq "ftp" ? -$pitchx : $pitchx}]
-            set linky [expr {($ylast + $plate + $taby - 0.4) / 2.0}]
+            set linky [expr {$yfirst + $plate + 0.55}]
             horizontal m4 $linky $strapx [expr {$strapx + $neighbour}] 0.4
+            vertical m4 [expr {$strapx + $neighbour}] $yfirst $linky $strapw
             set top [dict get $::bridge_top $top]
-            set first $bridge_row
-            set last $bridge_row
             set yfirst $ybridge
             set ylast $ybridge
-            unset bridge_row
         }
 
         # Hop the ring on metal5. The strap widens to the via4 pad so that it
         # leaves no notch against the unit plate, and the far pad keeps the
         # 0.4 um that wide metal4 needs from the dummy plates.
-        if {$top in {s2p s2n}} {
+        if {$down} {
             set ya [expr {$yfirst - $plate - 0.8}]
             set yb [expr {$y0 - $plate - 1.09}]
             vertical m4 $strapx $ya $yfirst 1.18
-            lappend exits [list $top $strapx $yb -1]
         } else {
             set ya [expr {$ylast + $plate + 0.8}]
-            set yb [expr {$y0 + ($rows + 1) * $pitchy + $plate + 1.09}]
+            set yb [expr {$ytop + $plate + 1.09}]
             vertical m4 $strapx $ylast $ya 1.18
-            lappend exits [list $top $strapx $yb 1]
         }
+        lappend exits [list $top $strapx $yb]
         via4 $strapx $ya
-        vertical m5 $strapx [expr {$ya - 0.8}] [expr {$yb + 0.8}] 1.6
+        vertical m5 $strapx [expr {min($ya, $yb) - 0.8}] [expr {max($ya, $yb) + 0.8}] 1.6
         via4 $strapx $yb
     }
     return $exits
+}
+
+# A lane's change to metal4 and its reach. Neighbouring lanes turn at
+# heights 0.9 um apart, because the metal3 between the two vias needs more
+# area than their pitch leaves beside each other.
+proc lane_turn {x y net region overrides} {
+    via2 $x $y
+    via3 $x $y
+    centred m3 $x $y 0.34 0.72
+    if {[dict exists $overrides $net]} { set region [dict get $overrides $net] }
+    reach $net $region $x $y m4
 }
 
 # ==============================================================================
 # Switch devices
 # ==============================================================================
 
-# Device cells come from the kit's generator with a guard ring and gate
-# contacts on one side only. The offsets below follow that generator: finger
-# pitch L + 0.29, diffusion raised 0.155 (nfet) or 0.18 (pfet), gate pads
-# 0.12 (0.14) under the diffusion, guard ring 0.57 beyond the last strip and
-# 0.63 (0.655) beyond the diffusion edge.
-proc device_cell {model width length fingers} {
-    global device_cells
-    set key "$model $width $length $fingers"
-    if {![dict exists $device_cells $key]} {
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-            w $width l $length nf $fingers guard 1 topc 0 botc 1]
-        dict set device_cells $key $cell
+# Devices are drawn here rather than by the kit's generator, so that drain and
+# source can be contacted at opposite ends of their strips. In a row, u runs
+# from the diffusion edge on the row's down side toward its up side, so a row
+# with side -1 is the mirror image of one with side 1.
+set device_types {
+    nfet_01v8_lvt {nfetlvt ndiff ndc}
+    pfet_01v8_lvt {pfetlvt pdiff pdc}
+    nfet_01v8     {nfet    ndiff ndc}
+    pfet_01v8     {pfet    pdiff pdc}
+    pfet_01v8_hvt {pfethvt pdiff pdc}
+}
+
+proc urect {layer x0 u0 x1 u1} {
+    global row_y row_side
+    rect $layer [fx $x0] [expr {$row_y + $row_side * $u0}] [fx $x1] [expr {$row_y + $row_side * $u1}]
+}
+
+proc uy {u} {
+    global row_y row_side
+    return [expr {$row_y + $row_side * $u}]
+}
+
+# One device with strip 0 on x and its fingers up to height. Odd strips carry
+# the up net and even strips the down net; cover is the contacted part of a
+# strip. Returns the strip positions.
+proc draw_device {model nf wf l x height cover} {
+    global device_types
+    lassign [dict get $device_types $model] gate diff contact
+    set pitch [expr {$l + 0.29}]
+    urect $diff [expr {$x - 0.145}] 0 [expr {$x + $nf * $pitch + 0.145}] $wf
+    set hc [expr {max(0.17, $cover * ($wf - 0.12))}]
+    set top [expr {$height + 0.36}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set gx [expr {$x + ($k + 0.5) * $pitch}]
+        urect poly [expr {$gx - $l / 2.0}] -0.65 [expr {$gx + $l / 2.0}] [expr {$wf + 0.13}]
+        urect $gate [expr {$gx - $l / 2.0}] 0 [expr {$gx + $l / 2.0}] $wf
+        urect pc [expr {$gx - 0.085}] -0.91 [expr {$gx + 0.085}] -0.74
     }
-    return [dict get $device_cells $key]
+    set strips {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        set sx [expr {$x + $j * $pitch}]
+        lappend strips $sx
+        if {$j % 2} {
+            urect $contact [expr {$sx - 0.085}] [expr {$wf - 0.06 - $hc}] [expr {$sx + 0.085}] [expr {$wf - 0.06}]
+            urect li [expr {$sx - 0.085}] [expr {$wf - 0.14 - $hc}] [expr {$sx + 0.085}] [expr {$top + 0.085}]
+            urect mcon [expr {$sx - 0.085}] [expr {$top - 0.085}] [expr {$sx + 0.085}] [expr {$top + 0.085}]
+        } else {
+            urect $contact [expr {$sx - 0.085}] 0.06 [expr {$sx + 0.085}] [expr {0.06 + $hc}]
+            urect li [expr {$sx - 0.085}] -0.445 [expr {$sx + 0.085}] [expr {0.14 + $hc}]
+            urect mcon [expr {$sx - 0.085}] -0.445 [expr {$sx + 0.085}] -0.275
+        }
+    }
+    return $strips
 }
 
-proc device_shape {model width length fingers} {
-    set nmos [string match n* $model]
-    set finger [expr {double($width) / $fingers}]
-    set pitch [expr {$length + 0.29}]
-    set ringx [expr {$fingers * $pitch / 2.0 + 0.57}]
-    set ringy [expr {$finger / 2.0 + ($nmos ? 0.63 : 0.655)}]
-    return [dict create nmos $nmos finger $finger pitch $pitch ringx $ringx \
-        ringy $ringy raise [expr {$nmos ? 0.155 : 0.18}] \
-        drop [expr {$nmos ? 0.12 : 0.14}] \
-        pad [expr {max($length - 0.04, 0.29)}]]
+# gate bar under the fingers, its li, and the via1 pad at gx
+proc draw_gate_bar {strips l gx} {
+    set pitch [expr {$l + 0.29}]
+    set first [expr {[lindex $strips 0] + 0.5 * $pitch}]
+    set last [expr {[lindex $strips end] - 0.5 * $pitch}]
+    set half [expr {max($l / 2.0, 0.165)}]
+    urect poly [expr {$first - $half}] -1.0 [expr {$last + $half}] -0.65
+    urect li [expr {min($first - 0.165, $gx - 0.145)}] -0.91 [expr {max($last + 0.165, $gx + 0.145)}] -0.74
+    urect mcon [expr {$gx - 0.085}] -0.91 [expr {$gx + 0.085}] -0.74
+    urect m1 [expr {$gx - 0.16}] -0.985 [expr {$gx + 0.16}] -0.665
+    via1 [fx $gx] [uy -0.825]
+    return -0.825
 }
 
-# Places one switch with its origin at x y. Drain and source straps run toward
-# side (+1 up, -1 down), gate and body straps the other way; each strap is
-# recorded as a reach of its net at the strap's start.
-proc place_switch {name x y side row} {
-    global switch_table
-    lassign [dict get $switch_table $name] model width length fingers drain gate source body
-    set shape [device_shape $model $width $length $fingers]
-    dict with shape {}
-    set cell [device_cell $model $finger $length $fingers]
-    box values [um $x] [um $y] [um $x] [um $y]
-    if {$side > 0} {
-        getcell $cell child 0 0 parent [um $x] [um $y]
+proc tap {type contact x height} {
+    urect $type [expr {$x - 0.145}] 0 [expr {$x + 0.145}] $height
+    urect $contact [expr {$x - 0.085}] 0.12 [expr {$x + 0.085}] [expr {$height - 0.12}]
+    urect li [expr {$x - 0.085}] 0.04 [expr {$x + 0.085}] [expr {$height - 0.04}]
+    urect mcon [expr {$x - 0.085}] 0.125 [expr {$x + 0.085}] 0.295
+    urect m1 [expr {$x - 0.145}] 0.065 [expr {$x + 0.145}] 0.355
+    via1 [fx $x] [uy 0.21]
+}
+
+# Draws an nfet and a pfet side by side from the p tap at x: nfet gate pad,
+# nfet, pfet, pfet gate pad and the n tap in the pfet's nwell, mirrored about
+# x + width when flip is set so that neighbours share their taps. Each device
+# is {model fingers width length up down gate}. The up net reaches up_region
+# from an odd strip, or with route "down" it drops through the pair to
+# down_region; route "up" takes the down net up through the pair instead.
+# Returns the distance from tap to tap.
+proc draw_pair {x devn devp quiet route flip up_region down_region} {
+    global pair_x0 pair_flip
+    lassign $devn modeln nfn wfn ln upn downn gaten
+    lassign $devp modelp nfp wfp lp upp downp gatep
+    if {$upn ne $upp} { error "pair with two up nets $upn $upp" }
+    set pitchn [expr {$ln + 0.29}]
+    set pitchp [expr {$lp + 0.29}]
+    set split [expr {$downn ne $downp}]
+    set gap [expr {$split && $nfn == 1 ? 0.84 : 0.81}]
+    set width [expr {1.2 + $gap + $nfn * $pitchn + $nfp * $pitchp}]
+    set pair_x0 $x
+    set pair_flip [expr {$flip ? $x + $width : ""}]
+    set height [expr {max($wfn, $wfp)}]
+    set cover [expr {$quiet ? $::quiet_cover : 1.0}]
+    set top [expr {$height + 0.36}]
+
+    tap psd psc $x $height
+    preach vss $down_region $x 0.21
+
+    set xn [expr {$x + 0.6}]
+    set stripsn [draw_device $modeln $nfn $wfn $ln $xn $height $cover]
+    set lastn [lindex $stripsn end]
+    set xp [expr {$lastn + $gap}]
+    set gn [expr {$split && $nfn == 1 ? $lastn + $gap / 2.0 : $xn - 0.15}]
+    preach $gaten $down_region $gn [draw_gate_bar $stripsn $ln $gn]
+
+    set stripsp [draw_device $modelp $nfp $wfp $lp $xp $height $cover]
+    set gp [expr {[lindex $stripsp end] + 0.15}]
+    preach $gatep $down_region $gp [draw_gate_bar $stripsp $lp $gp]
+    set xt [expr {[lindex $stripsp end] + 0.6}]
+    tap nsd nsc $xt $height
+    preach vdd $down_region $xt 0.21
+    urect nwell [expr {$xp - 0.325}] -0.18 [expr {$xt + 0.325}] [expr {max($height + 0.18, 0.66)}]
+
+    # up bus over the odd strips of both devices
+    set odd {}
+    foreach strips [list $stripsn $stripsp] {
+        for {set j 1} {$j < [llength $strips]} {incr j 2} { lappend odd [lindex $strips $j] }
+    }
+    urect m1 [expr {[lindex $odd 0] - 0.13}] [expr {$top - 0.145}] [expr {[lindex $odd end] + 0.13}] [expr {$top + 0.145}]
+    set ux [lindex $odd [expr {([llength $stripsn] / 2 - 1) / 2}]]
+    via1 [fx $ux] [uy $top]
+    preach $upn [expr {$route eq "down" ? $down_region : $up_region}] $ux $top
+
+    # down buses over the even strips, shared when both devices agree
+    set evenn {}
+    for {set j 0} {$j < [llength $stripsn]} {incr j 2} { lappend evenn [lindex $stripsn $j] }
+    set evenp {}
+    for {set j 0} {$j < [llength $stripsp]} {incr j 2} { lappend evenp [lindex $stripsp $j] }
+    if {$split} {
+        urect m1 [expr {[lindex $evenn 0] - 0.13}] -0.505 [expr {[lindex $evenn end] + 0.13}] -0.215
+        urect m1 [expr {[lindex $evenp 0] - 0.13}] -0.505 [expr {[lindex $evenp end] + 0.13}] -0.215
+        via1 [fx [lindex $evenn 0]] [uy -0.36]
+        preach $downn $down_region [lindex $evenn 0] -0.36
     } else {
-        getcell $cell v child 0 0 parent [um $x] [um $y]
+        urect m1 [expr {[lindex $evenn 0] - 0.13}] -0.505 [expr {[lindex $evenp end] + 0.13}] -0.215
     }
+    via1 [fx $xp] [uy -0.36]
+    preach $downp [expr {$route eq "up" ? $up_region : $down_region}] $xp -0.36
 
-    # drain and source strips
-    set ystrip [expr {$y + $side * ($raise + $finger / 2.0 - 0.16)}]
-    for {set strip 0} {$strip <= $fingers} {incr strip} {
-        set sx [expr {$x + ($strip - $fingers / 2.0) * $pitch}]
-        via1 $sx $ystrip
-        reach [expr {$strip % 2 ? $drain : $source}] $row.signal $ystrip $sx
+    # grounded metal1 over the channels of a quiet pair
+    if {$quiet} {
+        set mid [expr {$height / 2.0}]
+        urect m1 [expr {$x - 0.145}] [expr {$mid - 0.15}] [expr {[lindex $stripsp end] + 0.3}] [expr {$mid + 0.15}]
+        urect m1 [expr {$x - 0.145}] 0.065 [expr {$x + 0.145}] $mid
     }
-
-    # gate bar and its strap
-    set ygate [expr {$y - $side * ($finger / 2.0 + $drop)}]
-    set gx0 [expr {$x - ($fingers - 1) * $pitch / 2.0}]
-    set gx1 [expr {$x + ($fingers - 1) * $pitch / 2.0}]
-    horizontal m1 $ygate [expr {$gx0 - $pad / 2.0}] [expr {$gx1 + $pad / 2.0}] 0.23
-    set yvia [expr {$ygate - $side * 0.03}]
-    via1 $gx0 $yvia
-    reach $gate $row.clock $yvia $gx0
-
-    # body tie on the guard ring corner
-    set bx [expr {$x - $ringx}]
-    set by [expr {$y - $side * $ringy}]
-    mcon $bx $by
-    via1 $bx $by
-    reach $body $row.clock $by $bx
-    return $shape
+    set pair_flip ""
+    return $width
 }
 
-# nets and half height of a row, before it is placed
-proc row_summary {names} {
-    global switch_table
-    set signal {}
-    set clock {}
-    set halfheight 0
-    foreach name $names {
-        lassign [dict get $switch_table $name] model width length fingers drain gate source body
-        foreach net [list $drain $source] {
-            if {$net ni $signal} { lappend signal $net }
-        }
-        foreach net [list $gate $body] {
-            if {$net ni $clock} { lappend clock $net }
-        }
-        set shape [device_shape $model $width $length $fingers]
-        set halfheight [expr {max($halfheight, [dict get $shape ringy] + 0.4)}]
-    }
-    return [list $signal $clock $halfheight]
+# the mirrored x of a pair being drawn
+proc fx {x} {
+    global pair_flip pair_x0
+    if {$pair_flip eq ""} { return $x }
+    return [expr {$pair_flip - ($x - $pair_x0)}]
 }
 
-# places a row of switches centred on y, left to right from x
-proc place_row {row names x y side} {
-    global switch_table
-    set previous ""
-    foreach name $names {
-        lassign [dict get $switch_table $name] model width length fingers
-        set shape [device_shape $model $width $length $fingers]
-        set kind [expr {[dict get $shape nmos] ? "n" : "p"}]
-        set halfwidth [expr {[dict get $shape ringx] + 0.3}]
-        # neighbouring pfets keep their nwells 1.27 um apart
-        set gap [dict get {n 0 p 0 nn 0.5 np 0.9 pn 0.9 pp 1.4} "$previous$kind"]
-        set x [expr {$x + $gap + $halfwidth}]
-        place_switch $name $x $y $side $row
-        set x [expr {$x + $halfwidth}]
-        set previous $kind
+# a reach from a pair at row coordinates x, u
+proc preach {net region x u} {
+    reach $net $region [fx $x] [uy $u]
+}
+
+# fingers of one device, split until none is wider than the limit
+proc drawn_device {name up} {
+    global switch_table quiet_switches finger_limit
+    lassign [dict get $switch_table $name] model width length fingers drain gate source
+    set quiet 0
+    foreach pattern $quiet_switches {
+        if {[string match $pattern $name]} { set quiet 1 }
+    }
+    if {$up eq $drain} {
+        set down $source
+    } elseif {$up eq $source} {
+        set down $drain
+    } else {
+        error "$name has no terminal $up"
+    }
+    set limit [dict get $finger_limit [expr {$quiet ? "quiet" : "plain"}]]
+    set fingers [expr {$fingers * int(ceil(double($width) / $fingers / $limit - 1e-9))}]
+    return [list $quiet [list $model $fingers [expr {double($width) / $fingers}] $length $up $down $gate]]
+}
+
+# diffusion edge of a row below y and above y, each with the usual gap
+proc row_below {y height} { return [expr {$y - 0.6 - $height - 0.52}] }
+proc row_above {y} { return [expr {$y + 0.6 + 1.0}] }
+
+# tallest finger of a row's elements
+proc row_height {elements} {
+    set height 0
+    foreach element $elements {
+        if {[string is double -strict $element]} continue
+        lassign $element pair up
+        foreach name [split $pair /] {
+            lassign [drawn_device $name $up] quiet device
+            set height [expr {max($height, [lindex $device 2])}]
+        }
+    }
+    return $height
+}
+
+# Places a row of pairs from x, neighbours sharing their taps. Each element
+# is {nfet/pfet up ?route?}; a number skips that much width and starts a new
+# run of shared taps. Returns the end.
+proc place_row {y side up_region down_region x elements} {
+    global row_y row_side placed
+    set row_y $y
+    set row_side $side
+    set flip 0
+    foreach element $elements {
+        if {[string is double -strict $element]} {
+            set x [expr {$x + $element}]
+            set flip 0
+            continue
+        }
+        lassign $element pair up route
+        set devices {}
+        set quiet 0
+        foreach name [split $pair /] {
+            lassign [drawn_device $name $up] q device
+            set quiet [expr {$quiet || $q}]
+            lappend devices $device
+            lappend placed $name
+        }
+        set x [expr {$x + [draw_pair $x {*}$devices $quiet $route $flip $up_region $down_region]}]
+        set flip [expr {!$flip}]
     }
     return $x
-}
-
-# ==============================================================================
-# Tracks and feedthroughs
-# ==============================================================================
-
-proc ordered {nets} {
-    global track_order
-    set known {}
-    set other {}
-    foreach net $nets {
-        if {$net in $track_order} { lappend known $net } else { lappend other $net }
-    }
-    set known [lsort -command {apply {{a b} {
-        expr {[lsearch $::track_order $a] - [lsearch $::track_order $b]}
-    }}} $known]
-    return [concat $known [lsort -dictionary $other]]
-}
-
-# Every track of a signal region has vss on each side. Summing nodes and the
-# trim's floating nodes go first, farthest from the devices, so that no other
-# strap crosses their tracks. The V and E lines go last, next to the devices,
-# because the autozero switches join them to the summing nodes: their straps
-# then stay short and add little to Cf1 and Cf2.
-proc shielded {nets} {
-    global shielded_nets
-    set first {}
-    set middle {}
-    set last {}
-    foreach net $nets {
-        if {$net eq "vss"} continue
-        if {$net in $shielded_nets} {
-            lappend first $net
-        } elseif {$net in {vop von eop eon}} {
-            lappend last $net
-        } else {
-            lappend middle $net
-        }
-    }
-    set result {vss}
-    foreach net [concat $first $middle $last] {
-        lappend result $net vss
-    }
-    return $result
-}
-
-# assigns track heights from y in direction step; returns the next free height
-proc lay_tracks {region nets y step} {
-    global tracks track_pitch
-    set list {}
-    foreach net $nets {
-        lappend list [list $net $y]
-        set y [expr {$y + $step * $track_pitch}]
-    }
-    dict set tracks $region $list
-    return $y
-}
-
-# Draws the tracks of a region and the straps that reach them. Each track is
-# kept as an instance {layer y xmin xmax} of its net for the feedthroughs.
-proc draw_tracks {region} {
-    global tracks reaches instances
-    set list [dict get $tracks $region]
-    set reached [expr {[dict exists $reaches $region] ? [dict get $reaches $region] : {}}]
-    set extents {}
-    set done {}
-    foreach entry $list {
-        lassign $entry net ytrack
-        set xmin ""
-        set xmax ""
-        if {$net ni $done} {
-            foreach item $reached {
-                lassign $item rnet y x layer
-                if {$rnet ne $net} continue
-                if {$layer eq "m4"} {
-                    vertical m4 $x $y $ytrack 0.4
-                    via3 $x $ytrack
-                } else {
-                    vertical m2 $x $y $ytrack [expr {$region eq "landing" ? 0.3 : 0.26}]
-                    via2 $x $ytrack
-                }
-                if {$xmin eq "" || $x < $xmin} { set xmin $x }
-                if {$xmax eq "" || $x > $xmax} { set xmax $x }
-            }
-            lappend done $net
-        }
-        lappend extents [list $net $ytrack $xmin $xmax]
-    }
-
-    # shields and unreached tracks span their neighbours
-    set count [llength $extents]
-    for {set index 0} {$index < $count} {incr index} {
-        lassign [lindex $extents $index] net ytrack xmin xmax
-        if {$xmin eq ""} {
-            foreach other [list [expr {$index - 1}] [expr {$index + 1}]] {
-                if {$other < 0 || $other >= $count} continue
-                lassign [lindex $extents $other] - - oxmin oxmax
-                if {$oxmin eq ""} continue
-                if {$xmin eq "" || $oxmin < $xmin} { set xmin $oxmin }
-                if {$xmax eq "" || $oxmax > $xmax} { set xmax $oxmax }
-            }
-        }
-        if {$xmin eq ""} { error "track $net of $region reaches nothing" }
-        horizontal m3 $ytrack [expr {$xmin - 0.3}] [expr {$xmax + 0.3}] 0.4
-        dict lappend instances $net [list m3 $ytrack $xmin $xmax]
-    }
 }
 
 # ==============================================================================
@@ -792,249 +978,238 @@ set switch_table [dict create]
 foreach {name model width length fingers drain gate source body} $switches {
     dict set switch_table $name [list $model $width $length $fingers $drain $gate $source $body]
 }
-set placed {}
-foreach {row names} $switch_rows {
-    foreach name $names {
-        if {![dict exists $switch_table $name] || $name in $placed} {
-            error "switch row $row: $name is unknown or placed twice"
+
+# the table must still agree with the schematic
+set handle [open spice/cayef_array.spice]
+set schematic [dict create]
+foreach line [split [read $handle] \n] {
+    if {![regexp {^XM(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\S+)(.*)$} $line \
+            - name drain gate source body model parameters]} continue
+    set fingers 1
+    regexp {\mw=(\S+)} $parameters - width
+    regexp {\ml=(\S+)} $parameters - length
+    regexp {\mnf=(\S+)} $parameters - fingers
+    dict set schematic M$name [list $model $width $length $fingers $drain $gate $source $body]
+}
+close $handle
+if {[dict size $schematic] != [dict size $switch_table]} {
+    error "the schematic has [dict size $schematic] switches, the table [dict size $switch_table]"
+}
+dict for {name entry} $schematic {
+    if {![dict exists $switch_table $name]} { error "$name of the schematic is not in the table" }
+    foreach value $entry other [dict get $switch_table $name] {
+        if {$value ne $other && !([string is double -strict $value] && $value == $other)} {
+            error "$name differs from the schematic: $entry"
         }
-        lappend placed $name
     }
 }
-if {[llength $placed] != [dict size $switch_table]} {
-    error "[expr {[dict size $switch_table] - [llength $placed]}] switches are in no row"
-}
 
+set regions [dict create]
 set reaches [dict create]
-set tracks [dict create]
-set instances [dict create]
-set device_cells [dict create]
-
-# generator cells first, while no layout is open
-dict for {name entry} $switch_table {
-    lassign $entry model width length fingers
-    device_cell $model [expr {double($width) / $fingers}] $length $fingers
-}
+set risers {}
+set placed {}
+set spine_points [dict create]
+set track_labels [dict create]
+set stubs {}
 
 load cayef_array -silent
 drc off
 box values 0 0 0 0
 
 # ------------------------------------------------------------------------------
-# Unit grids
+# Row 1 under the V grid: summing nodes, then the switches on them
 # ------------------------------------------------------------------------------
 
-set exits [concat [draw_grid $main_grid $main_columns] [draw_grid $trim_grid $trim_columns]]
-
-# ------------------------------------------------------------------------------
-# Top buses and the trim's floating-node bars
-# ------------------------------------------------------------------------------
-
-set main_left [expr {[dict get $main_grid x0] - 2.06}]
-set main_right [expr {[dict get $main_grid x0] + \
-    ([llength $main_columns] / 2 + 1) * [dict get $main_grid pitch_x] + 2.06}]
-
-set index 0
-set bus_end 0
-set shield_ys {}
-foreach net $top_buses {
-    set y [expr {$top_bus_y0 + $index * $bus_pitch}]
-    incr index
-    if {$net eq "vss"} {
-        lappend shield_ys $y
-        continue
-    }
-    set riser [dict get $riser_x $net]
-    via4 $riser $y
-    reach $net top.signal $y $riser m4
-    set xs [list $riser]
-    foreach exit $exits {
-        lassign $exit enet x ye direction
-        if {$enet ne $net} continue
-        if {$x < $main_left} {
-            # the bridge rises straight to the top row's summing-node track
-            reach $net top.signal $ye $x m4
-            continue
-        }
-        vertical m4 $x $ye $y [dict get $main_grid strap_width]
-        via4 $x $y
-        lappend xs $x
-    }
-    horizontal m5 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] 1.6
-    set bus_end [expr {max($bus_end, [tcl::mathfunc::max {*}$xs] + 0.8)}]
+set row1 {
+    -13.2
+    {MFRP1/MFRP2 s1p} {MFRN1/MFRN2 s1n}
+    13.32
+    {MATP1/MATP2 s1p} {MBTP1/MBTP2 s1p}
+    51.1
+    {MBTN1/MBTN2 s1n} {MATN1/MATN2 s1n} {MR1N1/MR1N2 s1n} {MR1P1/MR1P2 s1p}
 }
-set top_edge [expr {$y + 0.8}]
+# the summing-node buses start below the pads of the metal5 hops
+set y [region s1 -4.6 -1 right {vss s1p vss s1n vss} $bus_pitch $bus_width]
+set y1 [row_below $y [row_height $row1]]
+set y [region row1 [expr {$y1 - 1.0 - 0.6}] -1 right {
+    vss {ftp vop} vss {ftn von} vss tap vss tbn vss tbp vss tan vss
+    rst1 rst1_b sat sat_b sbt sbt_b vdd vss
+}]
+set bottom_edge $y
+place_row $y1 1 s1 row1 0 $row1
 
-# the shield buses drop to the dummy ring's metal4 over the first column
-set ringx [expr {[dict get $main_grid x0] + [dict get $main_grid strap]}]
-set ringy [expr {[dict get $main_grid y0] + \
-    ([llength [lindex $main_columns 1]] + 1) * [dict get $main_grid pitch_y]}]
-vertical m4 $ringx $ringy [lindex $shield_ys end] 0.8
-foreach y $shield_ys {
-    via4 $ringx $y
-    horizontal m5 $y [expr {$ringx - 0.8}] $bus_end 1.6
+# ------------------------------------------------------------------------------
+# V grid, its landing tracks and the V row
+# ------------------------------------------------------------------------------
+
+# the landing tracks start above the lanes' metal4 turns
+set y [region vland 35.0 1 right {
+    vss b2ep vss b2en vss bxp vss bxn vss {} vop {} vss {} von {} vss
+    bap vss ban vss bbp vss bbn vss
+    {p1 sbs} {p1_b sbs_b} {p2 sas} {p2_b sas_b} sad sad_b sbd sbd_b vdd vss
+}]
+set vrow {
+    {M2ES1/M2ES2 b2ep down} {MXS1/MXS2 bxp down} {MXIP1/MXIP2 inp} {MXIN1/MXIN2 inn}
+    {M2EP1/M2EP2 eon} {M2EN1/M2EN2 eop} {MASP1/MASP2 eop} {MASN1/MASN2 eon}
+    {MBSP1/MBSP2 eop} {MBSN1/MBSN2 eon} {MADS1/MADS2 bap down} {MBDS1/MBDS2 bbp down}
 }
+set yv [row_above $y]
+set y [expr {$yv + [row_height $vrow] + 0.52 + 0.6}]
+set y [region trunk $y 1 both {
+    vss {} eop {} vss {} eon {} vss {inp vop} vss {inn von} vss refp vss refn vss
+    p1 p1_b p2 p2_b vdd vss
+}]
+set trunk_end $y
+place_row $yv 1 trunk vland 6.0 $vrow
+set v_exits [draw_grid $v_grid $v_columns vland]
 
-foreach net {ftp ftn} {
-    set xs {}
-    foreach exit $exits {
-        lassign $exit enet x ye direction
-        if {$enet eq $net} { lappend xs $x }
-    }
-    set xs [lsort -real $xs]
-    horizontal m4 $ye [lindex $xs 0] [lindex $xs end] 0.8
-    reach $net top.signal $ye [expr {$net eq "ftp" ? [lindex $xs end] : [lindex $xs 0]}] m4
+# ------------------------------------------------------------------------------
+# E row, its landing tracks, the E grid and row 9
+# ------------------------------------------------------------------------------
+
+# MVS starts the row next to the phase risers, the DAC pairs follow in the
+# order of their columns, and MVP and MVN end it next to the V-line risers,
+# which keeps the trunk's phase and V-line tracks short.
+set erow {
+    {MVS1/MVS2 bvp up}
+    {MD0P2/MD0P1 d0p} {MD0S1/MD0S2 d0p up} {MD0N2/MD0N1 d0n}
+    {MD1P2/MD1P1 d1p} {MD1S1/MD1S2 d1p up} {MD1N2/MD1N1 d1n}
+    {MD2P2/MD2P1 d2p} {MD2S1/MD2S2 d2p up} {MD2N2/MD2N1 d2n}
+    {MD6P2/MD6P1 d6p} {MD6S1/MD6S2 d6p up} {MD6N2/MD6N1 d6n}
+    {MD5P2/MD5P1 d5p} {MD5S1/MD5S2 d5p up} {MD5N2/MD5N1 d5n}
+    {MD4P2/MD4P1 d4p} {MD4S1/MD4S2 d4p up} {MD4N2/MD4N1 d4n}
+    {MD3P2/MD3P1 d3p} {MD3S1/MD3S2 d3p up} {MD3N2/MD3N1 d3n}
+    22.0
+    {MVP1/MVP2 bvp} {MVN1/MVN2 bvn}
 }
-
-# ------------------------------------------------------------------------------
-# Bottom buses over a grounded metal4 shield
-# ------------------------------------------------------------------------------
-
-# The shield lies between the E-stage buses and the lanes that pass under them.
-# Each strap leaves it through a slot that ends 0.4 um below the strap's via4,
-# so the strip under the lowest bus holds the shield in one piece.
-set shield_top [expr {$bottom_bus_y0 + 1.6}]
-set shield_bottom [expr {$bottom_bus_y0 - ([llength $bottom_buses] - 1) * $bus_pitch - 1.8}]
-rect m4 $main_left $shield_bottom $main_right $shield_top
-foreach lanex [list [expr {$main_left + 1.96}] [expr {$main_right - 2.16}]] {
-    via3 $lanex [expr {$shield_bottom + 0.5}]
-    vertical m3 $lanex [expr {$shield_bottom + 0.5}] [expr {$shield_bottom + 1.2}] 0.4
-    via2 $lanex [expr {$shield_bottom + 1.2}]
+set ye [row_above $y]
+set y [expr {$ye + [row_height $erow] + 0.52 + 0.6}]
+set y [region eland $y 1 right {
+    vss bvp vss bvn vss {} eop {} vss {} eon {} vss
+    {d0p d5p} {d0n d5n} {d1p d4p} {d1n d4n} {d2p d3p} {d2n d3n} d6p d6n vss
+}]
+set stub_nets {
+    dhp0 dhp1 dhp2 dhp3 dhp4 dhp5 dhp6 dlp0 dlp1 dlp2 dlp3 dlp4 dlp5 dlp6
+    dhn0 dhn1 dhn2 dhn3 dhn4 dhn5 dhn6 dln0 dln1 dln2 dln3 dln4 dln5 dln6
 }
+place_row $ye 1 eland trunk 2.0 $erow
 
-set index 0
-foreach net $bottom_buses {
-    set y [expr {$bottom_bus_y0 - $index * $bus_pitch}]
-    set xs {}
-    foreach exit $exits {
-        lassign $exit enet x ye direction
-        if {$enet ne $net} continue
-        box values [um [expr {$x - 1.0}]] [um [expr {$y - 1.0}]] [um [expr {$x + 1.0}]] [um $shield_top]
-        erase m4
-        vertical m4 $x $y $ye [dict get $main_grid strap_width]
-        via4 $x $y
-        lappend xs $x
-    }
-    horizontal m5 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] 1.6
-    dict lappend instances $net [list m5 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    incr index
+dict set e_grid y0 [expr {$y + 5.2}]
+set e_top [expr {[dict get $e_grid y0] + 3 * [dict get $e_grid pitch_y]}]
+set y [region s2 [expr {$e_top + 1.71 + 1.09 + 1.7}] 1 right {vss s2p vss s2n vss} $bus_pitch $bus_width]
+set e_exits [draw_grid $e_grid $e_columns eland]
+
+set row9 {{MR2N1/MR2N2 s2n} {MR2P1/MR2P2 s2p}}
+set y9 [expr {$y + 0.6 + [row_height $row9] + 0.52}]
+set y [region row9 [expr {$y9 + 1.0 + 0.6}] 1 right {vss eop vss eon vss rst2 rst2_b vdd vss}]
+place_row $y9 -1 s2 row9 104.0 $row9
+
+# ------------------------------------------------------------------------------
+# Trim grid and the trim rows above it
+# ------------------------------------------------------------------------------
+
+set y [region tland [expr {$trunk_end + 1.0}] 1 left {bt0p bt0n mt0p mt0n trim0 trim0_b p1 p1_b p2 p2_b vdd vss}]
+# Each bit has a row of its own, built from bit 0's elements with the bit
+# number replaced. The region above a row holds its E lines and the next
+# row's bottom plates, sampling nodes, code and phases.
+set bits {
+    {MI0N/MI0P trim0_b down}
+    {MT0P1/MT0P2 mt0p down} {MT0S1/MT0S2 bt0p down} {MT0N1/MT0N2 mt0n down}
+    {MT0P3/MT0P4 eon} {MT0P5/MT0P6 eop} {MT0N3/MT0N4 eop} {MT0N5/MT0N6 eon}
 }
-
-# ------------------------------------------------------------------------------
-# Landing tracks of the bottom-plate lanes
-# ------------------------------------------------------------------------------
-
-set nets {}
-foreach item [dict get $reaches landing] {
-    set net [lindex $item 0]
-    if {$net ni $nets} { lappend nets $net }
-}
-set bottom_y [lay_tracks landing [shielded [ordered $nets]] $landing_y0 -1]
-
-# ------------------------------------------------------------------------------
-# Switch rows
-# ------------------------------------------------------------------------------
-
-set row_start [expr {$main_left + 0.5}]
-set row_ends {}
-foreach {row names} $switch_rows {
-    lassign [row_summary $names] signal clock halfheight
-    set signal [shielded [ordered $signal]]
-    set clock [ordered $clock]
-    if {$row eq "top"} {
-        set y [lay_tracks top.signal $signal [expr {$top_edge + 1.2}] 1]
-        set center [expr {$y + 0.4 + $halfheight}]
-        lay_tracks top.clock [lreverse $clock] [expr {$center + $halfheight + 0.4}] 1
-        dict set row_ends $row [place_row $row $names $top_row_x $center -1]
+set trim_rows {}
+set below tland
+foreach bit {0 1 2 3} {
+    set elements [string map [list 0 $bit] $bits]
+    set yt [row_above $y]
+    set y [expr {$yt + [row_height $elements] + 0.52 + 0.6}]
+    set next [expr {$bit + 1}]
+    if {$bit < 3} {
+        set y [region trim$bit $y 1 left [string map [list N $next] {
+            eop eon btNp btNn mtNp mtNn trimN trimN_b p1 p1_b p2 p2_b vdd vss
+        }]]
     } else {
-        set y [lay_tracks $row.signal $signal [expr {$bottom_y - 0.6}] -1]
-        set center [expr {$y + 0.4 - $halfheight}]
-        set bottom_y [lay_tracks $row.clock $clock [expr {$center - $halfheight - 0.4}] -1]
-        dict set row_ends $row [place_row $row $names $row_start $center 1]
+        set y [region trim$bit $y 1 left {eop eon bfp bfn p1 p1_b p2 p2_b vdd vss}]
     }
+    lappend trim_rows $yt $below trim$bit $elements
+    set below trim$bit
 }
-
-dict for {region list} $tracks {
-    draw_tracks $region
+set fixed {{MFXP1/MFXP2 eon} {MFXN1/MFXN2 eop} {MFXS1/MFXS2 bfp down}}
+set yt [row_above $y]
+set y [expr {$yt + [row_height $fixed] + 0.52 + 0.6}]
+set y [region trim4 $y 1 left {eop eon vss}]
+lappend trim_rows $yt trim3 trim4 $fixed
+set trim_exits [draw_grid $trim_grid $trim_columns tland {
+    bt1p trim0 bt1n trim0 bt2p trim1 bt2n trim1 bt3p trim2 bt3n trim2 bfp trim3 bfn trim3
+}]
+foreach {yt down up elements} $trim_rows {
+    place_row $yt 1 $up $down -39.8 $elements
 }
 
 # ------------------------------------------------------------------------------
-# Feedthroughs
+# Exits, risers and tracks
 # ------------------------------------------------------------------------------
 
-# Every net with more than one track meets its own metal2 feedthrough left of
-# the array, between grounded metal2 lines that tie the vss tracks together.
-set feed_nets {}
-foreach net [concat [ordered [dict keys $instances]] $summing_nodes] {
-    if {$net ne "vss" && $net ni $feed_nets && [dict exists $instances $net] && \
-            [llength [dict get $instances $net]] > 1} {
-        lappend feed_nets $net
-    }
+foreach exit [concat $v_exits $trim_exits] {
+    lassign $exit net x y
+    reach $net [expr {$net in {s1p s1n} ? "s1" : "row1"}] $x $y m4
 }
-set feed_x [dict create]
-set x $feed_x0
-foreach net $feed_nets {
-    dict set feed_x $net $x
-    set x [expr {$x - 2 * $feed_pitch}]
-}
-set feed_end [expr {$x + $feed_pitch}]
-
-dict for {net x} $feed_x {
-    set ys {}
-    foreach instance [dict get $instances $net] {
-        lassign $instance layer y xmin xmax
-        if {$layer eq "m5"} {
-            horizontal m5 $y [expr {$x - 0.8}] $xmin 1.6
-            via4 $x $y
-            vertical m4 $x [expr {$y - 1.2}] $y 0.6
-            via3 $x [expr {$y - 1.0}]
-            vertical m3 $x [expr {$y - 1.65}] [expr {$y - 1.0}] 0.4
-            set y [expr {$y - 1.5}]
-        } else {
-            horizontal m3 $y [expr {$x - 0.2}] $xmin 0.4
-        }
-        via2 $x $y
-        lappend ys $y
-    }
-    vertical m2 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+foreach exit $e_exits {
+    lassign $exit net x y
+    reach $net s2 $x $y m4
 }
 
-set ys {}
-foreach instance [dict get $instances vss] {
-    lassign $instance layer y xmin xmax
-    horizontal m3 $y [expr {$feed_end - 0.2}] $xmin 0.4
-    lappend ys $y
+riser vop [dict get $riser_x vop] {row1 vland trunk}
+riser von [dict get $riser_x von] {row1 vland trunk}
+riser eop [dict get $riser_x eop] {trunk eland row9}
+riser eon [dict get $riser_x eon] {trunk eland row9}
+riser eop [dict get $riser_x eop_trim] {trunk trim0 trim1 trim2 trim3 trim4}
+riser eon [dict get $riser_x eon_trim] {trunk trim0 trim1 trim2 trim3 trim4}
+foreach net {p1 p1_b p2 p2_b} {
+    riser $net [dict get $riser_x $net] {vland trunk tland trim0 trim1 trim2 trim3}
 }
-for {set x [expr {$feed_x0 + $feed_pitch}]} {$x >= $feed_end - 0.01} {set x [expr {$x - 2 * $feed_pitch}]} {
-    vertical m2 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
-    foreach y $ys { via2 $x $y }
+
+draw_tracks
+
+# DAC gates end on short labelled stubs toward the trunk
+foreach stub $stubs {
+    lassign $stub net x y dir
+    vertical m2 $x $y [expr {$y + $dir * 0.9}] 0.26
+    box values [um $x] [um [expr {$y + $dir * 0.75}]] [um $x] [um [expr {$y + $dir * 0.75}]]
+    label $net c m2
 }
 
 # ------------------------------------------------------------------------------
 # Port labels and output
 # ------------------------------------------------------------------------------
 
+set ports {
+    inp inn s1p s1n vop von s2p s2n eop eon refp refn
+    rst1 rst1_b rst2 rst2_b p1 p1_b p2 p2_b sat sat_b sas sas_b sad sad_b
+    sbt sbt_b sbs sbs_b sbd sbd_b trim3 trim2 trim1 trim0
+}
 foreach port $ports {
-    set label ""
-    foreach instance [dict get $instances $port] {
-        lassign $instance layer y xmin xmax
-        if {$layer eq "m3"} { set label [list $y $xmin]; break }
-    }
-    if {$label eq ""} { error "port $port has no track" }
-    lassign $label y xmin
-    box values [um $xmin] [um $y] [um $xmin] [um $y]
+    if {![dict exists $track_labels $port]} { error "port $port has no track" }
+    lassign [dict get $track_labels $port] y x
+    box values [um [expr {$x + 0.2}]] [um $y] [um [expr {$x + 0.2}]] [um $y]
     label $port c m3
 }
+foreach {net x} $spine_right {
+    box values [um $x] [um [expr {$bottom_edge + 1.0}]] [um $x] [um [expr {$bottom_edge + 1.0}]]
+    label $net c m4
+}
+
+set missing {}
+dict for {name entry} $switch_table {
+    if {$name ni $placed} { lappend missing $name }
+}
+if {[llength $missing] > 0} { error "switches in no row: $missing" }
+if {[llength [lsort -unique $placed]] != [llength $placed]} { error "a switch is placed twice" }
 
 select top cell
 units microns
 lassign [box values] left bottom right top
 puts "array_layout: [llength $placed] switches, [format %.2f [expr {$right - $left}]] x [format %.2f [expr {$top - $bottom}]] um"
-dict for {row end} $row_ends {
-    puts "array_layout: row $row ends at x [format %.2f $end] um"
-}
 
 file mkdir build/layout
 gds write build/layout/cayef_array.gds
