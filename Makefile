@@ -5,7 +5,7 @@
 XDC    ?= 0.1
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer sequencer-update layout run draws test signoff check clean
+.PHONY: all sequencer sequencer-update layout extract run draws crossed test signoff check clean
 
 all: sequencer
 
@@ -21,13 +21,21 @@ sequencer-update: sequencer
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc scripts/array_layout.tcl </dev/null
 
-# whole-modulator transient at tt
-run:
+# extracted array, build/extracted/cayef_array.spice
+extract: layout
+	signoff extract signoff/cayef_array.toml
+
+# whole-modulator transient at tt, on the extracted array
+run: extract
 	tclsh scripts/run_modulator.tcl $(XDC)
 
 # mismatch draw under a sign-off header and its typical copy (HEADER=path)
 draws:
 	tclsh scripts/mismatch_draw.tcl $(HEADER)
+
+# block benches at the crossed corners, outside CI
+crossed:
+	tclsh scripts/crossed.tcl
 
 # b measurement tests and their planted bugs
 test:

@@ -48,11 +48,6 @@ Xarray inp inn s1p s1n vop von s2p s2n eop eon refp refn
 + hi 0 ne nv nv ne
 + 0 hi 0 hi 0 hi
 + hi 0 0 0 vdd 0 cayef_array
-Xwires s1p s1n s2p s2n vop von eop eon inp inn refp refn
-+ ne nv nv ne ne nv nv ne
-+ hi 0 ne nv nv ne
-+ 0 hi 0 hi 0 hi
-+ 0 cayef_array_wires
 
 * ------------------------------------------------------------------------------
 * Comparator inputs on the V lines

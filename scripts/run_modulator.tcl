@@ -41,9 +41,17 @@ lappend deck ".include $pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 lappend deck ".temp 27"
 lappend deck ".param vdd=1.8"
 foreach block {cayef_bias cayef_ota cayef_comparator cayef_ladder cayef_quantizer
-               cayef_array cayef_array_wires cayef_clockgen cayef_core} {
+               cayef_clockgen cayef_core} {
     lappend deck ".include [file join $root spice $block.spice]"
 }
+
+# the drawn array as extracted by `make extract`
+set array [file join $root build extracted cayef_array.spice]
+if {![file readable $array]} {
+    puts stderr "run_modulator: $array is missing, run make extract first"
+    exit 1
+}
+lappend deck ".include $array"
 lappend deck [body [file join $root benches dc.sp]]
 lappend deck ".param xdc=$xdc"
 lappend deck ".end"

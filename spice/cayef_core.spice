@@ -19,11 +19,6 @@ Xarray inp inn s1p s1n vop von s2p s2n eop eon refp refn
 + rst1 rst1_b rst2 rst2_b p1 p1_b p2 p2_b sat sat_b sas sas_b sad sad_b
 + sbt sbt_b sbs sbs_b sbd sbd_b trim3 trim2 trim1 trim0 vdd vss cayef_array
 
-* estimated wire loads of the array, until its layout is extracted
-Xwires s1p s1n s2p s2n vop von eop eon inp inn refp refn
-+ rst1 rst1_b rst2 rst2_b p1 p1_b p2 p2_b sat sat_b sas sas_b sad sad_b
-+ sbt sbt_b sbs sbs_b sbd sbd_b vss cayef_array_wires
-
 * quantizer and DAC drivers
 Xquant ckcmp ckreg p1d en refp refn vop von
 + dhp0 dhp1 dhp2 dhp3 dhp4 dhp5 dhp6 dlp0 dlp1 dlp2 dlp3 dlp4 dlp5 dlp6
