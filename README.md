@@ -42,8 +42,7 @@ The blocks are listed in the following table.
 | cayef_comparator | spice/cayef_comparator.spice | StrongARM with two input pairs and a NAND SR latch |
 | cayef_ladder | spice/cayef_ladder.spice | 16 res_high_po segments, 64 kohm, power-down switches, decoupling |
 | cayef_quantizer | spice/cayef_quantizer.spice | Ladder, 7 comparators, DAC drivers, ones counter, output register |
-| cayef_array | spice/cayef_array.spice | All loop capacitors and switches, CE banks, trim bridge |
-| cayef_array_wires | spice/cayef_array_wires.spice | Estimated wire loads of the array, until it is drawn |
+| cayef_array | spice/cayef_array.spice | All loop capacitors and switches, CE banks, trim bridge; drawn by scripts/array_layout.tcl |
 | cayef_clockgen | spice/cayef_clockgen.spice | Non-overlapping phases with early and delayed edges, banks, drivers |
 | cayef_core | spice/cayef_core.spice | The modulator without the sequencer |
 | cayef | spice/cayef.spice | Top level: pin clock gate, sequencer, core |
@@ -128,8 +127,9 @@ model, which is not built.
 ## 3. Set-up and use
 
 The project needs these tools on the PATH, with the SKY130 kit under
-`$PDK_ROOT`: ngspice 45, Yosys with read_slang, tclsh 8.6 with tcllib, GNU
-make, patch, and `signoff`, the project's sign-off command. Only a run of
+`$PDK_ROOT`: ngspice 45, Yosys with read_slang, Magic, Netgen and KLayout
+(for the drawn array and its checks), tclsh 8.6 with tcllib, GNU make, patch,
+and `signoff`, the project's sign-off command. Only a run of
 `signoff` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on `signoff/pending`.
 
@@ -138,10 +138,12 @@ the output codes for a DC input (XDC, differential volts):
 
     make run XDC=0.1
 
-On a fresh clone of commit cce0cfb, with an empty HOME, this printed 104
-output codes, settling after the S/H reset to mostly 4 with a 5 about every
-fifth cycle, a triangular mean of 0.10014 V over the 64 codes from cycle 40,
-and an error of 0.012 % FS, in 413 s of wall time (schematic, tt).
+It draws the array (`make layout`, which writes build/layout/cayef_array.gds)
+and extracts it (`make extract`) first, so the run simulates the extracted
+array. On a fresh clone of commit cce0cfb, with an empty HOME, the first cut
+printed 104 output codes, a triangular mean of 0.10014 V over the 64 codes
+from cycle 40, and an error of 0.012 % FS, in 413 s of wall time (schematic,
+tt); the run has not been repeated on the current circuits.
 
 The test command runs the tests of the b measurement, the DC mean and the
 typical header, the planted bugs in tests/mutants/ that those tests must
@@ -152,7 +154,9 @@ prints `signoff/pending`:
 
 `make sequencer` synthesises the sequencer onto sky130_fd_sc_hd and writes
 its SPICE netlist to build/; `make sequencer-update` copies it over the
-committed `spice/cayef_sequencer.spice`.
+committed `spice/cayef_sequencer.spice`. `make crossed` runs the block
+benches at the crossed corners of `signoff/crossed/cayef_crossed.toml`
+(doc/crossed_corners.rst); CI does not run it.
 
 ## 4. Layout of the repository
 
@@ -162,7 +166,7 @@ committed `spice/cayef_sequencer.spice`.
 | rtl/ | The sequencer |
 | benches/ | ngspice decks of the specification rows, their Tcl posts, the trim command bench; benches/blocks/ holds block benches |
 | tcl/ | Product code: b measurement, record reading, DC mean, typical header |
-| scripts/ | Synthesis, gate-netlist writer, run and check drivers |
-| signoff/ | Configuration, locked limits, pending list |
+| scripts/ | Synthesis, gate-netlist writer, array layout, run and check drivers |
+| signoff/ | Configurations of the modulator and the drawn array, locked limits, pending list; signoff/crossed/ holds the crossed corners |
 | tests/ | tcltest files, their cases, and planted bugs that the tests must catch |
-| doc/ | Design review, design notes, simulation cost, mismatch draws of the trim search |
+| doc/ | Design review, design notes, layout, crossed corners, simulation cost, mismatch draws of the trim search |
