@@ -13,8 +13,8 @@ the MIM units, the transistors, the wires and the vias itself. The switch table
 at its top repeats the schematic's widths, lengths, finger counts and nets, and
 the script stops with an error when the table and the schematic disagree.
 
-The layout is 188.0 um wide and 171.5 um high (32,242 um2). Its wiring adds up
-to 2,619 fF in the extraction, against 7,891 fF for the first pass.
+The layout is 198.6 um wide and 172.8 um high (34,318 um2). Its wiring adds up
+to 2,609 fF in the extraction, against 7,891 fF for the first pass.
 
 1.1 Floorplan
 -------------
@@ -35,18 +35,19 @@ below from bottom to top.
      - CE top, bridge-node and V-line tracks, and the phases of row 1
    * - Row 1
      - Bridge resets MFR between the two grids, CE top switches MAT and MBT
-       on either side of the CE columns, autozero switches MR1 at the right
-       end
+       under the CE columns, autozero switches MR1 at the right end
    * - Summing-node buses
      - s1p and s1n on metal3 tracks at a 1.5 um pitch, each between vss
        tracks
    * - Grids
      - Trim grid of 8 by 10 units of 2 um on the left, V grid of 24 by 4 units
-       of 30 fF on the right, each inside a ring of dummy units
+       of 30 fF and two dummy columns on the right, each inside a ring of
+       dummy units
    * - V landing
      - Tracks of the V grid's bottom plates, then the phases of the V row
    * - V row
-     - Bottom-short, input, C2E and CE bank switches
+     - Bottom-short and input switches, the CE bank switches over the CE
+       columns, then the C2E switches
    * - Trunk
      - E lines and inputs of the V row, V lines, references and phases of the
        E row
@@ -78,6 +79,13 @@ table. Each unit at column c and row r has a unit of the same branch and side
 at the column and row mirrored about the centre, so every branch but the DAC
 has its centroid at the centre of its grid on each side.
 
+The CE columns are the exception. They stand between two dummy columns, away
+from the s1n columns 7 and 18, and their order read from the right with p and
+n exchanged is the same order, so the p and n nets of each bank have mirrored
+neighbours. No such order has every net's centroid at the centre: those of
+tap and tbp lie half a pitch left of it and those of tan and tbn half a pitch
+right.
+
 .. list-table::
    :header-rows: 1
    :widths: 18 22 60
@@ -86,12 +94,15 @@ has its centroid at the centre of its grid on each side.
      - Columns
      - Top plates
    * - V
-     - 0 to 7, 16 to 23
+     - 0 to 7, 18 to 25
      - s1p and s1n alternating (Cx, Cf1 and C2E; each column 2 C2E, 1 Cx and
        1 Cf1 unit)
    * - V
-     - 8 to 15
-     - tap, tbn, tbp, tan, tan, tbp, tbn, tap (CE banks crossed)
+     - 8, 17
+     - Dummy columns on vss
+   * - V
+     - 9 to 16
+     - tap, tan, tbp, tbn, tbp, tbn, tap, tan (CE banks)
    * - E
      - 0 to 23
      - s2p and s2n alternating, mirrored at the centre (CV, Cf2 and DAC); the
@@ -170,6 +181,15 @@ metal2; lanes and top-plate straps reach theirs on metal4. Nets whose spans
 do not overlap share a track, which holds the DAC bottom plates to eight
 tracks.
 
+The CE top switches MAT and MBT lie under the CE columns and the CE bank
+switches MAS, MBS, MAD and MBD over them, each set mirrored about the centre
+of the columns with p and n exchanged, so the tracks of tap and tan, tbp and
+tbn, bap and ban, and bbp and bbn have mirrored spans. Every reach of the CE
+tracks runs on across all four tracks of its group, past its own via, so the
+p and n reaches cross the same tracks although their own tracks lie at
+different depths. The bank shorts MAD and MBD take the n net as the up net,
+which leaves p and n the same capacitance to vss.
+
 Every port is labelled on one of its metal3 tracks, except vss and vdd, which
 are labelled on their right-hand spines, and the 28 DAC gates, which are
 labelled on short metal2 stubs below their pairs.
@@ -192,9 +212,9 @@ results are given below.
    * - lvs
      - 380 devices and 66 ports match the schematic
    * - pex
-     - Capacitance only, 2,619 fF of wiring in all
+     - Capacitance only, 2,609 fF of wiring in all
    * - spec, b_caps and b_caps_drawn
-     - Met at every corner, 0.99975 to 1.0014
+     - Met at every corner, 0.99848 to 1.0037
 
 The bench ``benches/array_ratio.sp`` sets the array's switches as in each
 phase, drives a line pair differentially at 1 MHz and reads the current into
@@ -213,14 +233,19 @@ signoff/cayef_array.toml array_ratio --corner tt --schematic``.
      - ff_hot
    * - Cf1 (fF)
      - 239.6
-     - 251.2
-     - 292.0
-     - 214.6
+     - 251.7
+     - 292.5
+     - 215.0
    * - 2 g1 - g2, bank A
      - 1.002
-     - 1.0034, 0.9987
-     - 1.0034, 0.9991
-     - 1.0034, 0.9981
+     - 1.0024, 1.0016
+     - 1.0025, 1.0017
+     - 1.0024, 1.0014
+   * - 2 g1 - g2, bank B
+     -
+     - 1.0030, 1.0018
+     - 1.0030, 1.0018
+     - 1.0030, 1.0016
    * - GV
      - 1.000
      - 0.9963, 1.0020
@@ -228,12 +253,12 @@ signoff/cayef_array.toml array_ratio --corner tt --schematic``.
      - 0.9958, 1.0022
    * - b_caps
      - 1.002
-     - 1.0002, 1.0011
-     - 1.0005, 1.0014
-     - 0.9997, 1.0008
+     - 0.9990, 1.0037
+     - 0.9994, 1.0037
+     - 0.9985, 1.0037
 
-b moves by +0.03 % from tt to ss_cold and by -0.04 % from tt to ff_hot on
-either side. Each unit carries about 1.56 fF of wiring between its own plates,
+From tt, b moves by +0.04 % on the p side and by less than 0.01 % on the n
+side at ss_cold, and by -0.05 % and less than 0.01 % at ff_hot. Each unit carries about 1.56 fF of wiring between its own plates,
 which leaves the ratios alone. Beyond that share, Cf1 carries 0.15 fF (s1p) and
 0.14 fF (s1n), and Cf2 carries 0.28 fF (s2p) and 0.24 fF (s2n), mostly the
 autozero switch.
@@ -254,9 +279,9 @@ per-unit share of Cx or CV is counted so.
      - Beyond the units (fF)
      - Aim (fF)
    * - s1p, s1n
-     - 119.9, 119.5
+     - 121.3, 120.9
      - 50.2, 50.2
-     - 69.7, 69.3
+     - 71.1, 70.7
      - 80
    * - s2p, s2n
      - 94.0, 94.7
@@ -264,24 +289,24 @@ per-unit share of Cx or CV is counted so.
      - 59.0, 59.6
      - 60
    * - vop, von
-     - 105.2, 110.4
+     - 108.9, 113.7
      - 12.4, 12.4
-     - 92.8, 98.0
+     - 96.5, 101.3
      - 120
    * - eop, eon
-     - 133.8, 147.5
+     - 133.4, 145.4
      - 12.0, 12.1
-     - 121.8, 135.5
+     - 121.4, 133.3
      - 150
    * - p1, p1_b
-     - 93.8, 90.2
+     - 110.2, 105.6
      -
-     - 93.8, 90.2
+     - 110.2, 105.6
      - 100
    * - p2, p2_b
-     - 97.3, 90.7
+     - 97.8, 91.0
      -
-     - 97.3, 90.7
+     - 97.8, 91.0
      - 100
 
 The same netlist gives the following couplings between each summing node and
@@ -295,15 +320,15 @@ s1p or s1n at all.
    * - Node
      - Couplings (fF)
    * - s1p
-     - vss 47.0, s1n 16.4, ftp 1.40, b2en 0.65, tap 0.41, tbp 0.41, vdd 0.40,
-       sat 0.35, sbt 0.34, von 0.33, rst1 0.28, sbt_b 0.28, sat_b 0.28,
-       ftn 0.27, bxn 0.27, rst1_b 0.25, tan 0.17, tbn 0.17, bt3p 0.03,
-       bfp 0.02
+     - vss 48.2, s1n 16.4, ftp 1.40, b2en 0.65, tap 0.46, tbp 0.46, vdd 0.39,
+       sbt 0.34, sat 0.34, von 0.33, rst1 0.28, sbt_b 0.28, sat_b 0.28,
+       ftn 0.27, bxn 0.27, rst1_b 0.25, tbn 0.22, tan 0.20, bt3p 0.03,
+       bfp 0.01
    * - s1n
-     - vss 44.2, s1p 16.4, tap 2.38, ftn 1.72, b2ep 0.65, tan 0.41, tbn 0.41,
-       vdd 0.39, sbt 0.36, sat 0.35, vop 0.32, rst1 0.28, sat_b 0.28,
-       sbt_b 0.28, bxp 0.27, rst1_b 0.25, bap 0.17, tbp 0.16, ftp 0.05,
-       bfn 0.02, bt3n 0.01
+     - vss 47.8, s1p 16.4, ftn 1.71, b2ep 0.65, tan 0.45, tbn 0.45, vdd 0.39,
+       sbt 0.35, sat 0.35, vop 0.32, rst1 0.28, sbt_b 0.28, sat_b 0.28,
+       bxp 0.27, rst1_b 0.25, tbp 0.20, tap 0.19, ftp 0.05, bfn 0.01,
+       bt3n 0.01
    * - s2p
      - vss 41.5, s2n 16.1, eon 0.27, rst2 0.25, bvn 0.22, rst2_b 0.20,
        vdd 0.09, p2_b 0.09, d0p to d6p 0.02 to 0.05 each
@@ -311,23 +336,120 @@ s1p or s1n at all.
      - vss 42.2, s2p 16.1, eop 0.27, rst2 0.26, bvp 0.21, rst2_b 0.21,
        vdd 0.09, d0n to d6n 0.02 to 0.05 each
 
-``make layout`` took 2.1 s of CPU time and the sign-off run above 24.7 s, on
+The same netlist gives the following capacitances of the CE bank nets, in fF,
+each p net beside its n net. A coupling of a p net to a p-side net is set
+against the n net's coupling to the matching n-side net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Coupling
+     - tap, tan
+     - tbp, tbn
+     - bap, ban
+     - bbp, bbn
+   * - vss
+     - 17.13, 17.20
+     - 11.07, 11.09
+     - 23.72, 23.72
+     - 17.48, 17.57
+   * - vdd
+     - 0.28, 0.28
+     - 0.17, 0.17
+     - 0.63, 0.37
+     - 0.63, 0.37
+   * - Own s1 (s1p, s1n)
+     - 0.46, 0.45
+     - 0.46, 0.45
+     - 0, 0
+     - 0, 0
+   * - Other s1 (s1n, s1p)
+     - 0.19, 0.20
+     - 0.20, 0.22
+     - 0, 0
+     - 0, 0
+   * - Own V line (vop, von)
+     - 0, 0
+     - 0, 0
+     - 0.14, 0.15
+     - 0.14, 0.14
+   * - Other V line (von, vop)
+     - 0, 0
+     - 0, 0
+     - 0.15, 0.14
+     - 0.14, 0.14
+   * - Own E line (eop, eon)
+     - 0, 0
+     - 0, 0
+     - 0.28, 0.28
+     - 0.28, 0.24
+   * - Other E line (eon, eop)
+     - 0, 0
+     - 0, 0
+     - 0, 0.03
+     - 0, 0.07
+   * - b2ep and b2en, bxp and bxn
+     - 0, 0
+     - 0, 0
+     - 0.12 to 0.14 each
+     - 0.12 each
+   * - Same-side top of the other bank
+     - 0.20, 0.12
+     - 0.20, 0.12
+     - 0, 0
+     - 0, 0
+   * - Other-side top of the other bank
+     - 1.51, 1.43
+     - 1.43, 1.51
+     - 0.04, 0.13
+     - 0.04, 0.13
+   * - Same-side bottom of the other bank
+     - 0, 0
+     - 0, 0
+     - 0.39, 0.33
+     - 0.39, 0.33
+   * - Other-side bottom of the other bank
+     - 0.13, 0.04
+     - 0.13, 0.04
+     - 1.73, 1.74
+     - 1.74, 1.73
+
+Before this arrangement the CE columns 8 and 15 (tap) stood next to the s1n
+columns, with 2.37 fF between tap and s1n and 0.17 fF between tan and s1p,
+and the bank nets' capacitance to vss was 23.43 and 18.08 fF (tap, tan),
+18.95 and 17.33 fF (tbp, tbn), 28.22 and 25.28 fF (bap, ban) and 27.49 and
+28.36 fF (bbp, bbn); bap had 1.53 fF to b2en, 1.21 fF to von and 0.66 fF to
+bxn, against 0.12 to 0.14 fF for ban on the p side.
+
+``make layout`` took 1.7 s of CPU time and the sign-off run above 24.7 s, on
 the machine where the figures were made.
 
 3. Open points
 ==============
 
-The per-side ratios 2 g1 - g2 and GV differ between p and n by about 0.5 %,
-and their products, b, by 0.1 %. The V and E lines couple to the shorted
+The per-side ratio GV differs between p and n by about 0.6 %, and b by about
+0.5 %; 2 g1 - g2 differs by about 0.1 %. The V and E lines couple to the shorted
 bottom-plate pairs of Cx, C2E and CV through lanes and tracks that are not
 mirror images between the two sides, because the lanes sit at the same
 offsets in every column. The charge they inject is common-mode, so it cancels
 in the differential loop, but the bench, which reads each side alone, sees it.
 
-The CE columns 8 and 15 (tap) stand next to the s1n columns 7 and 16, which
-puts 2.4 fF between s1n and tap and none between s1p and tan. The bridge node
-ftp has 1.40 fF to s1p, about 0.7 fF beyond the bridge unit's own share,
-which enlarges the trim step by about 7 %. Neither was simulated in the loop.
+The bank shorts MAD and MBD are drawn with one terminal on the bus beside the
+taps and gate pads, so the p bottom-plate net of each bank has 0.26 fF more to
+vdd than the n net, and the two nets differ by about 0.2 fF to the short's
+gate nets. Within a bank, tan has 0.26 fF to bap and tap 0.08 fF to ban,
+because the unit's strap lies on its left; the nets of a holding bank move
+together, so this carries no charge while it holds. The CE arrangement was
+not simulated in the loop.
+
+The C2E switches M2EP and M2EN lie right of the CE bank switches, so the p1
+and p1_b tracks of the V landing run across the CE columns to them, and p1
+and p1_b carry 10.2 and 5.6 fF beyond their aim of 100 fF.
+
+The bridge node ftp has 1.40 fF to s1p, about 0.7 fF beyond the bridge unit's
+own share, which enlarges the trim step by about 7 %. It was not simulated in
+the loop.
 
 The DAC gate ports are labelled inside the layout rather than at its edge, so
 the level above must reach them through the E row.

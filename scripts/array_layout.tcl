@@ -193,7 +193,12 @@ set quiet_cover    0.4
 # centroid at the centre of its grid on each side, because each unit at column
 # c and row r has a unit of the same branch at the mirrored column and row.
 # The seven DAC units of a side fill eight slots, and the spare sits where its
-# top plate does not block the column's exit.
+# top plate does not block the column's exit. A column on vss is a dummy.
+
+# The CE block stands between two dummy columns, and its order is its own
+# mirror image with p and n exchanged, so the p and n nets of each bank have
+# mirrored neighbours. This leaves the centroids of tap and tbp half a pitch
+# left of the centre and those of tan and tbn half a pitch right of it.
 
 # V stage, tops leave downward and lanes upward
 set v_columns {
@@ -205,14 +210,16 @@ set v_columns {
     s1n {b2en von  bxn  b2en}
     s1p {b2ep vop  bxp  b2ep}
     s1n {b2en bxn  von  b2en}
+    vss {-    -    -    -}
     tap {bap  bap  bap  bap}
-    tbn {bbn  bbn  bbn  bbn}
-    tbp {bbp  bbp  bbp  bbp}
-    tan {ban  ban  ban  ban}
     tan {ban  ban  ban  ban}
     tbp {bbp  bbp  bbp  bbp}
     tbn {bbn  bbn  bbn  bbn}
+    tbp {bbp  bbp  bbp  bbp}
+    tbn {bbn  bbn  bbn  bbn}
     tap {bap  bap  bap  bap}
+    tan {ban  ban  ban  ban}
+    vss {-    -    -    -}
     s1n {b2en von  bxn  b2en}
     s1p {b2ep bxp  vop  b2ep}
     s1n {b2en bxn  von  b2en}
@@ -298,15 +305,21 @@ set track_pitch  0.65
 set bus_width    0.4
 set bus_pitch    1.5
 
+# tracks whose reaches all cross the whole group, by region
+set matched_tracks {
+    row1   {tap tan tbp tbn}
+    vland  {bap ban bbp bbn}
+}
+
 # spines: vertical metal4 that tie every vss and vdd track of a side
 set spine_left   {vss -46.2 vdd -45.4}
-set spine_right  {vss 140.4 vdd 141.2}
+set spine_right  {vss 151.0 vdd 151.8}
 
 # risers between the trunk and the outer switch rows: V lines on the right of
 # the V grid, E lines on the right of the E grid, and the E lines and phases
 # of the trim switches between the trim and V columns
 set riser_x {
-    vop 136.6 von 137.4 eop 138.2 eon 139.0
+    vop 147.2 von 148.0 eop 138.2 eon 139.0
     eop_trim -8.7 eon_trim -7.7 p1 -6.7 p1_b -5.7 p2 -4.7 p2_b -3.7
 }
 
@@ -417,7 +430,7 @@ proc riser {net x regions} {
 # Draws every track. A track spans its reaches and risers; a vss row spans its
 # neighbours, and vss and vdd tracks run on to their side's spine.
 proc draw_tracks {} {
-    global regions reaches risers spine_left spine_right track_labels spine_points
+    global regions reaches risers spine_left spine_right track_labels spine_points matched_tracks
     set spans [dict create]
     dict for {region data} $regions {
         foreach item [expr {[dict exists $reaches $region] ? [dict get $reaches $region] : {}}] {
@@ -492,15 +505,23 @@ proc draw_tracks {} {
         }
     }
 
-    # reaches
+    # Reaches. Those of a matched group run on across every track of the
+    # group, so each crosses the same tracks whatever the depth of its own.
     dict for {region list} $reaches {
         foreach item $list {
             lassign $item net x y ytrack layer
+            set yend $ytrack
+            if {[dict exists $matched_tracks $region] && $net in [dict get $matched_tracks $region]} {
+                set ys {}
+                foreach other [dict get $matched_tracks $region] { lappend ys [track_y $region $other] }
+                set yend [expr {$y < $ytrack ? max($ytrack, [tcl::mathfunc::max {*}$ys]) \
+                                              : min($ytrack, [tcl::mathfunc::min {*}$ys])}]
+            }
             if {$layer eq "m4"} {
-                vertical m4 $x $y $ytrack 0.3
+                vertical m4 $x $y $yend 0.3
                 via3 $x $ytrack
             } else {
-                vertical m2 $x $y $ytrack 0.26
+                vertical m2 $x $y $yend 0.26
                 via2 $x $ytrack
             }
         }
@@ -599,7 +620,12 @@ proc draw_grid {grid columns landing_region {lane_regions {}}} {
             }
         }
     }
-    foreach column [list 0 [expr {$count + 1}]] {
+    # ring sides and dummy columns, each on one vss lane
+    set sides [list 0 [expr {$count + 1}]]
+    for {set index 0} {$index < $count} {incr index} {
+        if {[lindex $columns [expr {2 * $index}]] eq "vss"} { lappend sides [expr {$index + 1}] }
+    }
+    foreach column $sides {
         set x [expr {$x0 + $column * $pitchx}]
         set lanex [expr {$x + [lindex $lanes 0]}]
         for {set row 0} {$row <= $rows + 1} {incr row} {
@@ -618,6 +644,7 @@ proc draw_grid {grid columns landing_region {lane_regions {}}} {
     for {set index 0} {$index < $count} {incr index} {
         set top [lindex $columns [expr {2 * $index}]]
         set bottoms [lindex $columns [expr {2 * $index + 1}]]
+        if {$top eq "vss"} continue
         set x [expr {$x0 + ($index + 1) * $pitchx}]
         set strapx [expr {$x + [dict get $grid strap]}]
 
@@ -1020,13 +1047,15 @@ box values 0 0 0 0
 # Row 1 under the V grid: summing nodes, then the switches on them
 # ------------------------------------------------------------------------------
 
+# The CE top switches lie under the CE block, mirrored about its centre with
+# p and n exchanged, as its columns are.
 set row1 {
     -13.2
     {MFRP1/MFRP2 s1p} {MFRN1/MFRN2 s1n}
-    13.32
-    {MATP1/MATP2 s1p} {MBTP1/MBTP2 s1p}
-    51.1
-    {MBTN1/MBTN2 s1n} {MATN1/MATN2 s1n} {MR1N1/MR1N2 s1n} {MR1P1/MR1P2 s1p}
+    49.94
+    {MATP1/MATP2 s1p} {MBTP1/MBTP2 s1p} {MBTN1/MBTN2 s1n} {MATN1/MATN2 s1n}
+    25.0
+    {MR1N1/MR1N2 s1n} {MR1P1/MR1P2 s1p}
 }
 # the summing-node buses start below the pads of the metal5 hops
 set y [region s1 -4.6 -1 right {vss s1p vss s1n vss} $bus_pitch $bus_width]
@@ -1046,12 +1075,18 @@ place_row $y1 1 s1 row1 0 $row1
 set y [region vland 35.0 1 right {
     vss b2ep vss b2en vss bxp vss bxn vss {} vop {} vss {} von {} vss
     bap vss ban vss bbp vss bbn vss
-    {p1 sbs} {p1_b sbs_b} {p2 sas} {p2_b sas_b} sad sad_b sbd sbd_b vdd vss
+    p1 p1_b {p2 sas} {p2_b sas_b} sbs sbs_b sad sad_b sbd sbd_b vdd vss
 }]
+# The CE bank switches lie over the CE block, mirrored about the centre of its
+# lanes with p and n exchanged, and the bank shorts sit at that centre. The
+# shorts take the n net as the up net, because that leaves the p and n nets of
+# a bank the same capacitance to vss; the p net keeps 0.26 fF more to vdd.
 set vrow {
     {M2ES1/M2ES2 b2ep down} {MXS1/MXS2 bxp down} {MXIP1/MXIP2 inp} {MXIN1/MXIN2 inn}
-    {M2EP1/M2EP2 eon} {M2EN1/M2EN2 eop} {MASP1/MASP2 eop} {MASN1/MASN2 eon}
-    {MBSP1/MBSP2 eop} {MBSN1/MBSN2 eon} {MADS1/MADS2 bap down} {MBDS1/MBDS2 bbp down}
+    5.64
+    {MASP1/MASP2 eop} {MBSP1/MBSP2 eop} {MBDS1/MBDS2 bbn down}
+    {MADS1/MADS2 ban down} {MBSN1/MBSN2 eon} {MASN1/MASN2 eon}
+    {M2EP1/M2EP2 eon} {M2EN1/M2EN2 eop}
 }
 set yv [row_above $y]
 set y [expr {$yv + [row_height $vrow] + 0.52 + 0.6}]
