@@ -244,8 +244,8 @@ Settling at ss_cold, open
    did not remove the tail. The dc bench at ss_cold (xdc -0.09) then shows
    stretches of codes 0 7 0 7 and reads 0.433 % FS.
 
-1.5 Drawn array, first pass
----------------------------
+1.5 Drawn array
+---------------
 
 b from the extracted capacitances
    The first drawn array was DRC clean and LVS matched, but the array's own
@@ -258,3 +258,62 @@ b from the extracted capacitances
    drifted by +0.4 % and -0.5 % from tt. The layout also put 177 fF of wiring
    on each V-stage summing node and 369 fF on each E line, against the 50 fF
    and 53 fF of the estimate.
+
+Wiring of the first pass
+   The first pass was 331.7 um x 343.0 um with 7.9 pF of wiring. The second
+   pass (188.0 um x 171.5 um, 2.6 pF) shields the summing-node buses from the
+   stage-output buses with grounded tracks and draws the autozero switches with
+   drain contacts at one end of each finger and source contacts at the other
+   under a grounded metal1 strip, which cuts their drain-to-source capacitance
+   from 1.11 fF to 0.18 fF at W 12. Cf1 and Cf2 then carry 0.14 fF to 0.28 fF
+   beyond their units, and b_caps reads 0.9997 to 1.0014 over the corners.
+
+Bank parity offset in V
+   On the extracted second pass the b fit refused the tt search record
+   (``signoff sim signoff/cayef.toml trim --corner tt --samples 0``: V residual
+   0.69 to 0.83 mV rms, E 0.13 mV). A fit with an even and odd cycle term, run
+   on a probed copy of that deck, brought the V residual to 0.17 to 0.19 mV
+   and showed a V offset of 1.2 to 1.6 mV that changes sign with the CE bank
+   that dumps. While a bank holds, its four nets float and fall about 170 mV in
+   common mode, and a p and n difference in their surroundings turns that into
+   a differential error: tap had 2.37 fF to s1n where tan had none to s1p, and
+   the bank tops differed by up to 5.3 fF to vss. The CE block now stands
+   between two dummy columns in the order tap tan tbp tbn tbp tbn tap tan, and
+   the p and n nets of each bank match within 0.09 fF in every coupling to the
+   summing nodes, the stage outputs and the other bottom plates. The 170 mV
+   common-mode fall of a holding bank comes from the charge of the W 16
+   switches as they open and is still there, so the array stays sensitive to
+   such asymmetries.
+
+1.6 Clock generator and DAC drivers
+-----------------------------------
+
+These notes come from the block benches (``signoff sim signoff/cayef.toml
+clockgen`` and ``quantizer`` at each corner) on 2026-12-20.
+
+Kit cells under the widened switches
+   With the extracted wire loads the kit buffers gave edges of 0.88 ns to 1.21
+   ns and a phase gap of 0.32 ns to 0.34 ns at ff_hot. The generator is now built
+   from hand-written gates whose gap and early-edge delays come from
+   long-channel pull-downs (L 1.2 to 1.6), with the same number of stages on the
+   early and late paths so that the lead depends on that one delay. Edges are
+   0.21 ns to 0.26 ns and the gaps 0.52 ns or more at every corner.
+
+Extra stages on the late path
+   The lead reached 0.48 ns to 0.54 ns at ss_cold, because short-channel stages
+   drift with the corner. Both paths now have the same stage count.
+
+Delay elements at L 4 to 6
+   The delay still varied 1.7 times from ff_hot to ss_cold, because the
+   compensation of cold mobility works only near L 1 to 2. p1d uses an L 2
+   stage with a small gate capacitor.
+
+Standard-vt PMOS in stages that are off when disabled
+   They drew 1.2 uA at ff_hot with the clock stopped. They are hvt.
+
+Run time
+   The hand-written blocks have 281 fewer devices (the core has 883 with the
+   first-cut OTA), and each Newton iteration costs 19 % less, but the sharper
+   edges raised the time points from 11,208 to 14,724 in the dc deck at tt, so
+   a whole-modulator run is only 8 % cheaper (394 s to 399 s against 430 s to
+   435 s of CPU for 74 cycles, two hand runs of each side by side).
