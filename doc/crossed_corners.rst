@@ -44,7 +44,9 @@ bench and corner). The corners are given in the following table.
 The runs were made on 2026-12-20 with the second OTA, the hand-written clock
 generator and DAC drivers, and the second drawn array (its extraction, in the
 loop bench), as committed before the runs. The whole-modulator benches (dc,
-wake, settle and trim) were not run at these corners.
+wake, settle and trim) were not run at these corners, and the quantizer bench
+(which runs with a tight truncation tolerance) was stopped unfinished after 18
+minutes at each corner, so the quantizer has no crossed-corner figure yet.
 
 2. Results
 ==========
