@@ -106,10 +106,13 @@ severity, the fix, and the test or run that covers it. A row whose cover is
        cascoded, with 160 to 340 uA in each branch. Stage settling bench with
        rows at every corner, at most 120 ppm of the step at the sampling
        instant.
-     - ``settle_v_stage`` and ``settle_e_stage`` rows; met at tt and ff_hot,
-       open at ss_cold (``signoff/pending``). The tt trim search of
-       ``signoff sim signoff/cayef.toml trim --corner tt --samples 0`` now fits
-       with 0.05 to 0.08 mV rms residuals.
+     - ``settle_v_stage`` and ``settle_e_stage`` rows, open
+       (``signoff/pending``): on the schematic they were met at tt and ff_hot
+       and missed at ss_cold; on the extracted array the E stage misses at tt
+       too (1940 ppm). The tt trim search of ``signoff sim signoff/cayef.toml
+       trim --corner tt --samples 0`` on the extracted array fits with V
+       residuals of 0.077 and 0.099 mV rms, and its corner record reads 0.114
+       mV against the 0.1 mV limit.
    * - 11
      - At ss_cold, xdc -0.09, every output was code 3 (1.25 % FS), with E
        fixed near 47 mV, so b sat near 0.7. The DAC and bottom-short switches
