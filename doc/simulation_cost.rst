@@ -31,10 +31,22 @@ the analysis time that ``rusage time`` reports, including the operating point.
      - 3.5 to 4.1 (mean 3.9)
 
 The 8-cycle runs carry about 30 s of operating point each, which the 72-cycle
-runs spread thinly, so r is 3.9 s with the settings that the benches use.
+runs spread thinly, so r was 3.9 s with the settings that the benches use.
+
+The second OTA, the widened switches and the drawn array raised r. Two dc
+runs at tt (xdc 0.04, 74 cycles) made side by side on 2026-12-20 with
+``signoff sim signoff/cayef.toml dc``, one on the schematic array
+(``--schematic``) and one on the extracted array, took 372 s and 477 s of
+analysis time, so r is about 5.0 s on the schematic and 6.4 s on the
+extracted array, whose 1,254 coupling capacitors cost about 28 %. The machine
+carried other runs at the time, which inflates both. The hand-written clock
+generator and DAC drivers cut 281 devices and each Newton iteration by 19 %,
+but their sharper edges added time points, so a run fell only 8 % (394 s to
+399 s against 430 s to 435 s, two hand runs of each, same deck).
 The wake deck adds the sequencer and the top level and ran 120 cycles in
 about 600 s at tt (5 s a cycle) in ``signoff sim signoff/cayef.toml wake
 --corner tt``.
+
 
 2. Run counts and CI time
 =========================
@@ -48,39 +60,31 @@ modulator cycles of 25 ns.
    * - Bench
      - Runs
      - Cycles a run
-     - CPU in the CI run of commit b819be6
    * - dc (dc_typical, dc, active_power)
      - 12
-     - 104
-     - 525 to 750 s a run
+     - 74 (8 to the ready cycle, 64 outputs, 2 to spare)
    * - wake
      - 3
      - 120, with the sequencer
-     - 490 to 520 s a run
+   * - settle
+     - 3
+     - 10 at 40 MHz and two phases of 75 ns, at tight tolerances
    * - standby
      - 1 (ff_hot)
      - 48
-     - short
    * - trim
      - 24 (8 samples at 3 corners)
-     - 72 for the tt search; the corner run (38 or 72) is not reached while the fit refuses the record
-     - 410 to 750 s of wall time a run, from the file times
-   * - loop, bias
+     - 46 for the tt search (code 1000, then code 12 from cycle 26), and 46 at
+       the corner (26 at tt) once the search fits
+   * - loop, ota_gain, bias
      - 3 each
      - AC, and a 3 us start-up transient
-     - under a minute a run
+   * - planted fault of the OTA
+     - 3
+     - ota_gain at each corner
 
-The CI run of commit cce0cfb (``bash .ci/run`` on a clean clone with an
-empty HOME, 8 cores, nothing else running, 2026-12-19) took 28 min 31 s of
-wall time and 206 CPU minutes, inside the 30 minute aim. An earlier CI run of
-commit b819be6, with the same circuits and benches, took 50 min 15 s while
-another full sign-off run shared the cores for about 35 minutes.
-
-The trim bench takes about half of the CPU time. Its counts are fixed by the
-specification (8 samples at every corner) and by the fit (30 cycles a code
-after 8 of settling). Once the fit accepts the records, the corner runs add
-about 24 x 72 cycles, or about 15 minutes on 8 cores, which takes CI past the
-30 minute aim; the tt runs already reuse the search for code 1000. The dc
-bench starts its 64 outputs at cycle 40 because of the start-up overload in
-the design notes, which costs about 3 minutes a CI run until the CMFB start
-is mended.
+At r of about 6.4 s these come to about 2,500 whole-modulator cycles while the
+trim fit refuses its records at the search, or about 270 CPU minutes, which is
+over the 200 CPU minutes that a 2-core CI machine allows. Once the trim search
+fits, its corner runs add about 1,000 cycles more. The measured CPU time of
+the CI run is given below.
