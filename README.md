@@ -67,62 +67,64 @@ yet.
 
 ## 2. Results
 
-The figures below come from the schematic with estimated wire loads, in
-ngspice with the kit's models. No layout exists yet, so no figure is from an
-extracted netlist. Each names the run that made it; all were run on
-2026-12-19.
-
-The first table gives every row of the specification with the worst figure
-over its corners and levels, from the full sign-off run that CI made of commit
-b819be6 (`signoff run signoff/cayef.toml`, the same circuits and benches as
-now).
+The modulator's benches simulate the drawn array as extracted by Magic
+(capacitance only) with every other block from its schematic, in ngspice with
+the kit's models. The figures below come from `signoff sim
+signoff/cayef.toml BENCH --corner C` runs made on 2026-12-20 on the circuits
+of commit 19eb891 (the same circuits as the commit that CI ran last), unless
+a row names another run.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| dc_typical, DC error of the 64-output mean | 0.5 % FS | 0.116 | | | met |
-| dc, DC error at every corner | 0.5 % FS | 0.116 | 1.250 | 0.064 | open, ss_cold |
-| active_power at xdc -0.09 | 7 mW | 2.404 | (1.53) | (3.62) | met |
-| wake_ready, ready after pd release | 2000 ns | 850.2 | 850.5 | 850.0 | met, and the 1000 ns stretch |
-| wake_dc, first 64 outputs after ready | 0.5 % FS | 0.092 | 1.051 | 0.014 | open, ss_cold |
-| standby_current, pd high, clock running | 5 uA | | | 0.051 | met |
-| pm_v_stage | 60 deg min | 98.1 | 102.3 | 91.1 | met |
-| pm_e_stage | 60 deg min | 95.9 | 120.5 | 91.7 | met |
-| cm_pm_v_stage | 60 deg min | 96.9 | 93.1 | 96.5 | met |
-| cm_pm_e_stage | 60 deg min | 99.5 | 102.2 | 99.8 | met |
-| bias_startup, to 2 % of final current | 500 ns | 121.0 | 134.3 | 110.8 | met |
-| b_trimmed, 8 mismatch samples | 0.995 to 1.005 | not measured | not measured | not measured | open |
-| b_untrimmed (reported) | | not measured | not measured | not measured | |
-| sndr, sndr_stretch, agreement | | no model yet | | | open |
-| sequencer and flow rows | | not built yet | | | open |
+| dc_typical, DC error of the 64-output mean | 0.5 % FS | 0.142 | | | met |
+| dc, DC error at every corner | 0.5 % FS | 0.142 | 1.870 | 0.083 | open, ss_cold |
+| active_power at xdc -0.09 | 7 mW | 5.18 | (3.22) | (7.85) | met (tt is judged) |
+| wake_ready, ready after pd release | 2000 ns | 850.2 | 750.5 | 850.1 | met, and the 1000 ns stretch |
+| wake_dc, first 64 outputs after ready | 0.5 % FS | 0.121 | 0.133 | 0.109 | met |
+| wake_deviation (project), largest output distance after ready | 2 LSB | 0.633 | 3.633 | 1.367 | open, ss_cold |
+| settle_v_stage (project), V error at the sampling instant | 120 ppm | 196 | | | open |
+| settle_e_stage (project), E error at the sampling instant | 120 ppm | 1940 | | | open |
+| b_trimmed, 8 mismatch samples | 0.995 to 1.005 | refused fit | | | open |
 
-The active power at ss_cold and ff_hot is printed by the same bench but only
-tt is judged. b is not measured because the fit in ``tcl/bgain.tcl`` refuses
-every record: its V residual is 2.0 to 10.5 mV rms and its E residual 0.14 to
-2.6 mV rms against 0.1 mV, since both stages settle with a slow tail of about
-2 ns. With the residual limit lifted in a diagnostic run of the fit on two tt
-records of the full run of commit 8c135a1 (same circuits), the fits read b
-between 0.961 and 0.985, outside the trim range, so the trim rows would not be
-met either. These readings are not figures of the product.
-
-The DC levels at tt, from the same run, were as follows.
+The dc levels at the three corners read as follows.
 
 | xdc (V) | -0.27 | -0.09 | 0.04 | 0.25 |
 |---|---|---|---|---|
-| Error (% FS), tt | 0.116 | 0.005 | 0.017 | 0.071 |
-| Error (% FS), ss_cold | 0.732 | 1.250 | 0.208 | 0.722 |
-| Error (% FS), ff_hot | 0.050 | 0.064 | 0.040 | 0.047 |
+| Error (% FS), tt | 0.038 | 0.019 | 0.076 | 0.142 |
+| Error (% FS), ss_cold | 1.087 | 0.599 | 0.028 | 1.870 |
+| Error (% FS), ff_hot | 0.021 | 0.043 | 0.052 | 0.083 |
 
-The block benches in benches/blocks/ were run with `signoff sim` while the
-blocks were designed, on 2026-12-19, and gave the figures below.
+b is not yet signed off. On the extracted array the tt search of `signoff
+sim signoff/cayef.toml trim --corner tt --samples 0` fits (b 0.9966 at code
+1000 and 1.0046 at code 1100, V residuals 0.099 and 0.077 mV rms) and chooses
+code 1010, but the corner record at that code reads a V residual of 0.114 mV
+rms against the fit's 0.1 mV limit, so no b_trimmed is printed. At ss_cold the
+stages do not settle (see below), which is also why dc and wake_deviation miss
+there.
 
-| Bench | Figure |
-|---|---|
-| clockgen | non-overlap 0.49 ns at tt, 0.37 ns at ff_hot; early edge 0.39 ns; p1d 1.06 ns after p1; 65 uA |
-| comparator | decision at 1 mV: 0.44 ns at tt, 0.86 ns at ss_cold, 0.33 ns at ff_hot |
-| quantizer | worst trip error 3.6 mV at tt, 7.7 mV at ss_cold; ladder 9.1 uA; power-down 19 nA at ff_hot |
+The OTA's own benches were run by the OTA's designers on the schematic array
+with its former wire estimate, on 2026-12-20, as listed in the following
+table.
 
-No thermal noise figure is given yet: the .noise estimate belongs to the
-model, which is not built.
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ota_gain: A0 at the common mode and at the swing ends (dB) | 76.7, 75.2 | 76.5, 74.5 | 75.6, 73.7 |
+| ota_gain: gm (mS), gate of one input device (fF) | 5.41, 49.7 | 4.92, 50.9 | 5.79, 49.1 |
+| loop: phase margins, V and E stage (deg) | 84.8, 86.2 | 93.5, 95.9 | 82.7, 84.3 |
+| loop: CMFB phase margins, V and E stage (deg) | 97.6, 94.4 | 91.4, 96.7 | 98.1, 93.6 |
+| bias: start-up to 2 % (ns) | 122 | 136 | 111 |
+| settle on the schematic: V and E error (ppm) | 10 to 25, 82 to 127 | 1951 to 2373, 2147 to 4949 | 48, 68 |
+
+The drawn array (`signoff run signoff/cayef_array.toml`, 2026-12-20) is DRC
+clean in KLayout and Magic, matches its schematic (380 devices, 66 ports),
+measures 198.6 um x 172.8 um with 2.6 pF of wiring, and its b from the
+extracted capacitances (b_caps) reads 0.9985 to 1.0038 over the corners
+against 0.99 to 1.01. Its planted layout fault is caught by LVS. The
+standby current with the clock running at its pin was 0.071 uA at ff_hot.
+
+The block benches at the crossed corners are in doc/crossed_corners.rst. No
+thermal noise figure is given yet: the .noise estimate belongs to the model,
+which is not built.
 
 ## 3. Set-up and use
 
