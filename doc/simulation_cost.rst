@@ -94,8 +94,9 @@ empty HOME on a fresh clone of commit 27bdf28, with a read-only copy of the
 shared folder beside it, 8 cores) was started at 05:16 on 2026-12-20. By 05:45
 it had passed the 46 measurement tests, caught all 10 planted bugs of the
 tests, passed the lock and rebuilt checks of ``signoff run
-signoff/cayef.toml``, finished the 12 dc runs and was running the trim bench's
-tt samples. It had not finished when the session ended, so its wall time and
+signoff/cayef.toml``, finished 9 of the 12 dc runs (each with the same
+error as the hand runs of the README) and was running the rest with the trim
+bench's tt samples. It had not finished when the session ended, so its wall time and
 CPU minutes are not recorded here. Its spec stage had then run for about 28
 minutes with 8 runs at a time, which points at more than an hour of wall time
 and well over 200 CPU minutes for the whole run. The trim bench costs most,
