@@ -71,7 +71,8 @@ The modulator's benches simulate the drawn array as extracted by Magic
 (capacitance only) with every other block from its schematic, in ngspice with
 the kit's models. The figures below come from `signoff sim
 signoff/cayef.toml BENCH --corner C` runs made on 2026-12-20 on the circuits
-of commit 19eb891 (the same circuits as the commit that CI ran last), unless
+of commit 19eb891 (the same circuits as commit 27bdf28, which the last
+clean-clone run used), unless
 a row names another run.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
