@@ -99,7 +99,9 @@ b is not yet signed off. On the extracted array the tt search of `signoff
 sim signoff/cayef.toml trim --corner tt --samples 0` fits (b 0.9966 at code
 1000 and 1.0046 at code 1100, V residuals 0.099 and 0.077 mV rms) and chooses
 code 1010, but the corner record at that code reads a V residual of 0.114 mV
-rms against the fit's 0.1 mV limit, so no b_trimmed is printed. At ss_cold the
+rms against the fit's 0.1 mV limit, so no b_trimmed is printed. With the 8
+mismatch samples of the clean-clone run of commit 27bdf28 the tt search
+records read V residuals of 0.13 to 1.74 mV rms, so mismatch makes it worse. At ss_cold the
 stages do not settle (see below), which is also why dc and wake_deviation miss
 there.
 
