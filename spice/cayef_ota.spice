@@ -14,19 +14,19 @@ XB1 vbp   ibias vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6 ad=5.22 as=6.96 
 XB5 vbpc  ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74   ; 2x XB0, 40 uA into the PMOS cascode diode
 
 * PMOS reference, a replica of one source and its cascode at 60 uA
-XB2 pmid vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=54   l=1.05 nf=6 ad=7.83  as=10.44 pd=55.74 ps=74.32   ; XP1 / 6.7, same current density
-XB3 vbp  vbpc pmid vdd sky130_fd_pr__pfet_01v8 w=49.5 l=0.5  nf=6 ad=7.177 as=9.57  pd=51.24 ps=68.32   ; XPC1 / 3.6, same current density
+XB2 pmid vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=54   l=1.05 nf=6 ad=7.83  as=10.44 pd=55.74 ps=74.32   ; XP1 / 6.5, same current density
+XB3 vbp  vbpc pmid vdd sky130_fd_pr__pfet_01v8 w=37.6 l=0.5  nf=4 ad=5.452 as=8.178 pd=38.76 ps=58.14   ; XPC1 density, so that pmid sits at the fold node
 
 * PMOS cascode gate
 XB4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.5 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18   ; puts the fold nodes 0.25 V below vdd at ss_cold
 
 * sink reference, also the CMFB reference
 XB6 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18  l=1.05 nf=2 ad=2.61  as=5.22  pd=18.58 ps=37.16   ; XB2 / 3, 20 uA
-XB7 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=1.4  nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78   ; XS1 / 10.8, same current density
+XB7 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=1.4  nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18   ; XS1 / 10.8, same current density
 
 * NMOS cascode gate
 XB8  vbnc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=18   l=1.05 nf=2 ad=2.61   as=5.22   pd=18.58 ps=37.16   ; XB2 / 3, 20 uA
-XB9  vbnc vbnc xnc vss sky130_fd_pr__nfet_01v8 w=18.8 l=0.38 nf=4 ad=2.726  as=4.089  pd=19.96 ps=29.94   ; XNC1 / 10.8, same current density
+XB9  vbnc vbnc xnc vss sky130_fd_pr__nfet_01v8 w=18.8 l=0.38 nf=4 ad=2.726  as=4.089  pd=19.96 ps=29.94   ; XNC1 / 8.9, near XNC1 current density
 XB9B xnc  vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.54 l=1.4  nf=1 ad=0.4466 as=0.4466 pd=3.66  ps=3.66   ; in triode, holds the sinks 0.1 V above saturation
 
 * input cascode gate
@@ -49,60 +49,65 @@ XD7 cmfb  sense vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.5 nf=1 ad=0.29   as=0
 * Input pair and tail
 * ------------------------------------------------------------------------------
 
-XT   tail  ibias vss  vss sky130_fd_pr__nfet_01v8     w=420  l=0.5  nf=70 ad=60.9  as=62.64 pd=440.3 ps=452.9   ; 35x XB0, 700 uA, 0.17 V across it at ss_cold
-XI1  casn  inp   tail vss sky130_fd_pr__nfet_01v8_lvt w=76.8 l=0.15 nf=12 ad=11.14 as=12.99 pd=80.28 ps=93.66   ; 5.7 mS at ss_cold, 50 fF of gate
-XI2  casp  inn   tail vss sky130_fd_pr__nfet_01v8_lvt w=76.8 l=0.15 nf=12 ad=11.14 as=12.99 pd=80.28 ps=93.66   ; same as XI1
-XIC1 foldn vbic  casn vss sky130_fd_pr__nfet_01v8_lvt w=38.4 l=0.3  nf=6  ad=5.568 as=7.424 pd=40.14 ps=53.52   ; about 170 uA, lifts the pair output resistance
-XIC2 foldp vbic  casp vss sky130_fd_pr__nfet_01v8_lvt w=38.4 l=0.3  nf=6  ad=5.568 as=7.424 pd=40.14 ps=53.52   ; same as XIC1
+XT   tail  ibias vss  vss sky130_fd_pr__nfet_01v8     w=510   l=0.5  nf=85 ad=74.82  as=74.82 pd=540.94 ps=540.94   ; 42.5x XB0, 800 uA at tt, 0.17 V across it at ss_cold
+XI1  casn  inp   tail vss sky130_fd_pr__nfet_01v8_lvt w=115.2 l=0.15 nf=18 ad=16.704 as=18.56 pd=120.42 ps=133.8   ; 6.5 mS at tt, 74 fF of gate, wide for gm/Id near weak inversion
+XI2  casp  inn   tail vss sky130_fd_pr__nfet_01v8_lvt w=115.2 l=0.15 nf=18 ad=16.704 as=18.56 pd=120.42 ps=133.8   ; same as XI1
+XIC1 foldn vbic  casn vss sky130_fd_pr__nfet_01v8_lvt w=38.4  l=0.3  nf=6  ad=5.568  as=7.424 pd=40.14  ps=53.52   ; about 165 uA, lifts the pair output resistance
+XIC2 foldp vbic  casp vss sky130_fd_pr__nfet_01v8_lvt w=38.4  l=0.3  nf=6  ad=5.568  as=7.424 pd=40.14  ps=53.52   ; same as XIC1
 
 * The pair's current is largely supplied at its cascode nodes by a cascoded
 * copy of the PMOS sources, so the sources at the fold nodes carry less current
 * and keep their output resistance.
-XJ1  injn vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=144 l=1.05 nf=16 ad=20.88 as=23.49 pd=148.6 ps=167.2   ; 2.67x XB2, 160 uA
-XJ2  injp vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=144 l=1.05 nf=16 ad=20.88 as=23.49 pd=148.6 ps=167.2   ; same as XJ1
-XJC1 casn vbpc injn vdd sky130_fd_pr__pfet_01v8 w=132 l=0.5  nf=12 ad=19.14 as=22.33 pd=135.5 ps=158.1   ; XPC1 density at 160 uA
-XJC2 casp vbpc injp vdd sky130_fd_pr__pfet_01v8 w=132 l=0.5  nf=12 ad=19.14 as=22.33 pd=135.5 ps=158.1   ; same as XJC1
+XJ1  injn vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=207 l=1.05 nf=23 ad=31.32 as=31.32 pd=222.96 ps=222.96   ; 3.83x XB2, 230 uA, leaves 165 uA in XIC1 for its gm
+XJ2  injp vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=207 l=1.05 nf=23 ad=31.32 as=31.32 pd=222.96 ps=222.96   ; same as XJ1
+XJC1 casn vbpc injn vdd sky130_fd_pr__pfet_01v8 w=143 l=0.5  nf=13 ad=22.33 as=22.33 pd=158.06 ps=158.06   ; XPC1 density, so that XJ1 sees the vds of XP1
+XJC2 casp vbpc injp vdd sky130_fd_pr__pfet_01v8 w=143 l=0.5  nf=13 ad=22.33 as=22.33 pd=158.06 ps=158.06   ; same as XJC1
 
 * ------------------------------------------------------------------------------
 * Folded cascode
 * ------------------------------------------------------------------------------
 
 * PMOS sources and cascodes
-XP1  foldn vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=360 l=1.05 nf=40 ad=52.2  as=54.81 pd=371.6 ps=390.2   ; 6.67x XB2, 400 uA, l 1.05 for output resistance
-XP2  foldp vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=360 l=1.05 nf=40 ad=52.2  as=54.81 pd=371.6 ps=390.2   ; same as XP1
-XPC1 outn  vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=176 l=0.5  nf=16 ad=25.52 as=28.71 pd=180.6 ps=203.2   ; 240 uA at tt, 160 uA at ss_cold
-XPC2 outp  vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=176 l=0.5  nf=16 ad=25.52 as=28.71 pd=180.6 ps=203.2   ; same as XPC1
+XP1  foldn vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=351 l=1.05 nf=39 ad=52.2  as=52.2  pd=371.6  ps=371.6   ; 6.5x XB2, 390 uA, l 1.05 for output resistance
+XP2  foldp vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=351 l=1.05 nf=39 ad=52.2  as=52.2  pd=371.6  ps=371.6   ; same as XP1
+XPC1 outn  vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=143 l=0.5  nf=13 ad=22.33 as=22.33 pd=158.06 ps=158.06   ; 230 uA at tt, 150 uA at ss_cold
+XPC2 outp  vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=143 l=0.5  nf=13 ad=22.33 as=22.33 pd=158.06 ps=158.06   ; same as XPC1
 
 * NMOS cascodes and sinks
-XNC1 outn  vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=204   l=0.38 nf=24 ad=29.58 as=32.04 pd=211   ps=228.5   ; wide for the 0.64 V swing end at ff_hot
-XNC2 outp  vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=204   l=0.38 nf=24 ad=29.58 as=32.04 pd=211   ps=228.5   ; same as XNC1
-XS1  sinkn cmfb vss   vss sky130_fd_pr__nfet_01v8 w=103.2 l=1.4  nf=12 ad=14.96 as=17.46 pd=106.7 ps=124.5   ; 240 uA on the CMFB control, l 1.4 for output resistance
-XS2  sinkp cmfb vss   vss sky130_fd_pr__nfet_01v8 w=103.2 l=1.4  nf=12 ad=14.96 as=17.46 pd=106.7 ps=124.5   ; same as XS1
+XNC1 outn  vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=168 l=0.38 nf=20 ad=24.36 as=26.796 pd=173.8 ps=191.18   ; wide for the 0.64 V swing end at ff_hot
+XNC2 outp  vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=168 l=0.38 nf=20 ad=24.36 as=26.796 pd=173.8 ps=191.18   ; same as XNC1
+XS1  sinkn cmfb vss   vss sky130_fd_pr__nfet_01v8 w=84  l=1.4  nf=12 ad=12.18 as=14.21  pd=87.48 ps=102.06   ; 230 uA on the CMFB control, l 1.4 for output resistance
+XS2  sinkp cmfb vss   vss sky130_fd_pr__nfet_01v8 w=84  l=1.4  nf=12 ad=12.18 as=14.21  pd=87.48 ps=102.06   ; same as XS1
 
 * ------------------------------------------------------------------------------
 * Switched-capacitor CMFB
 * ------------------------------------------------------------------------------
 
 * sense and refresh capacitors
-XCC1 outp         cmfb         sky130_fd_pr__cap_mim_m3_1 w=6   l=6   ; about 80 fF, against about 1.7 pF of sink gate
+XCC1 outp         cmfb         sky130_fd_pr__cap_mim_m3_1 w=6   l=6   ; about 80 fF, against about 1.3 pF of sink gate
 XCC2 outn         cmfb         sky130_fd_pr__cap_mim_m3_1 w=6   l=6   ; same as XCC1
 XCS1 refresh_outp refresh_ctlp sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2   ; about 40 fF, half the sense capacitor
 XCS2 refresh_outn refresh_ctln sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2   ; same as XCS1
 
 * Phase 1 charges the refresh capacitors to vcm less vbn. vbn stands in for the
 * control voltage because the sinks copy XB7.
-XR1N refresh_outp p1   vcm vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; lvt so that 0.9 V passes at ss_cold
-XR1P refresh_outp p1_b vcm vdd sky130_fd_pr__pfet_01v8     w=1   l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; l 0.35 to leak little in power-down
-XR2N refresh_outn p1   vcm vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; same as XR1N
-XR2P refresh_outn p1_b vcm vdd sky130_fd_pr__pfet_01v8     w=1   l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; same as XR1P
+*
+* The output switches are lvt on both sides and W 2. A standard-vt PMOS of W 1
+* barely conducted above 1 V at ss_cold, so the refresh of the V stage favoured
+* its lower output, and the output common mode sat 40 to 65 mV high and drifted
+* back with a time constant of 15 to 20 ns.
+XR1N refresh_outp p1   vcm vss sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58   ; lvt so that 0.9 V passes at ss_cold
+XR1P refresh_outp p1_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58   ; lvt, l 0.35 to leak little in power-down
+XR2N refresh_outn p1   vcm vss sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58   ; same as XR1N
+XR2P refresh_outn p1_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58   ; same as XR1P
 XR3  refresh_ctlp p1   vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; lvt, passes vbn at every corner
 XR4  refresh_ctln p1   vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; same as XR3
 
 * phase 2 charge sharing
-XQ1N refresh_outp p2   outp vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; same as XR1N
-XQ1P refresh_outp p2_b outp vdd sky130_fd_pr__pfet_01v8     w=1   l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; same as XR1P
-XQ2N refresh_outn p2   outn vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; same as XR1N
-XQ2P refresh_outn p2_b outn vdd sky130_fd_pr__pfet_01v8     w=1   l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; same as XR1P
+XQ1N refresh_outp p2   outp vss sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58   ; same as XR1N
+XQ1P refresh_outp p2_b outp vdd sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58   ; same as XR1P
+XQ2N refresh_outn p2   outn vss sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58   ; same as XR1N
+XQ2P refresh_outn p2_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58   ; same as XR1P
 XQ3  refresh_ctlp p2   cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; same as XR3
 XQ4  refresh_ctln p2   cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; same as XR3
 
