@@ -317,3 +317,29 @@ Run time
    edges raised the time points from 11,208 to 14,724 in the dc deck at tt, so
    a whole-modulator run is only 8 % cheaper (394 s to 399 s against 430 s to
    435 s of CPU for 74 cycles, two hand runs of each side by side).
+
+1.7 Third OTA
+-------------
+
+Common-mode offset from the refresh switches
+   The 15 ns to 20 ns common-mode tail of section 1.4 came from the SC CMFB's
+   refresh switches. Their standard-vt PMOS (W 1) barely conducted above 1 V at
+   ss_cold, so the refresh of the V stage followed its lower output only, and
+   the output common mode sat 40 mV to 65 mV high. The refresh and charge
+   sharing switches are lvt on both sides and W 2. The tail is 800 uA and the
+   pair W 115.2, 1.41 mA an OTA at tt.
+
+   ``signoff sim signoff/cayef.toml settle --corner C`` on the extracted array
+   (2026-12-20, commit dd45f1c) then read V errors of 13.5, 1973 and 32 ppm and
+   E errors of 485, 8148 and 294 ppm at tt, ss_cold and ff_hot. The common-mode
+   tail is gone from the ss_cold record, where V now settles as one
+   exponential of about 1.8 ns (1.05 ns at tt), and E carries a slower tail of
+   about 2 ns at tt and 4 ns at ss_cold, the RC of the trim bits. ``ota_gain``
+   reads gm of 6.55 mS at tt and 5.98 mS at ss_cold and A0 of 77.5 dB at both.
+
+Planted pair fault with the third OTA
+   With the wider pair the fault of tests/faults/pair_past_cascode.patch no
+   longer lowers A0 at the output common mode (75.2 dB to 75.5 dB in scratch
+   runs of ota_gain on a patched copy), because the starved branch still
+   gains at mid-swing. The swing ends read 48.5 dB at ss_cold, 52.6 dB at tt
+   and 59.7 dB at ff_hot, so the fault now names the ota_a0_swing row.
