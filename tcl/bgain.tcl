@@ -89,7 +89,10 @@ proc cayef::bgain::solve {rows target what} {
 
 # E(n) = L(code) - GV V(n), one level for each code present, so that unequal
 # DAC units do not leak into GV.
-# V(n) = gX X(n) + gXd X(n-1) - 2 g1 E(n-1) + g2 E(n-2) + cV.
+# V(n) = gX X(n) + gXd X(n-1) - 2 g1 E(n-1) + g2 E(n-2) + cV +- dV.
+# The CE banks take turns, one a cycle, and the charge that their switches
+# inject differs with mismatch, so V carries an offset of alternating sign.
+# dV is half the difference of the two banks' offsets.
 proc cayef::bgain::fit {samples} {
     variable limit_rms
     set codes [lsort -integer -unique [dict get $samples code]]
@@ -109,11 +112,13 @@ proc cayef::bgain::fit {samples} {
     foreach level $codes value [lrange $solution 1 end] { dict set levels $level $value }
 
     set rows {}
+    set bank 1.0
     foreach x [dict get $samples X] xd [dict get $samples Xd] e1 [dict get $samples Ed1] e2 [dict get $samples Ed2] {
-        lappend rows [list $x $xd [expr {-2.0 * $e1}] $e2 1.0]
+        lappend rows [list $x $xd [expr {-2.0 * $e1}] $e2 1.0 $bank]
+        set bank [expr {-$bank}]
     }
     lassign [solve $rows [dict get $samples V] V] solution v_rms
-    lassign $solution gx gxd g1 g2 cv
+    lassign $solution gx gxd g1 g2 cv dv
 
     # GY as the slope of the levels against the ideal ones, for the record only
     set sxx 0.0; set sxy 0.0; set sx 0.0; set sy 0.0
@@ -128,7 +133,7 @@ proc cayef::bgain::fit {samples} {
     set gy [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
 
     set result [dict create b [expr {$gv * (2.0 * $g1 - $g2)}] gv $gv gy $gy g1 $g1 g2 $g2 \
-        gx $gx gxd $gxd cv $cv levels $levels e_rms $e_rms v_rms $v_rms \
+        gx $gx gxd $gxd cv $cv dv $dv levels $levels e_rms $e_rms v_rms $v_rms \
         cycles [llength [dict get $samples V]]]
     if {$e_rms > $limit_rms || $v_rms > $limit_rms} {
         error [format "bgain: residual E %.3g V rms, V %.3g V rms, over %.3g V rms, so b is not taken" $e_rms $v_rms $limit_rms]
@@ -173,7 +178,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts stderr $result
         exit 1
     }
-    foreach name {b gv gy g1 g2 gx gxd e_rms v_rms cycles} {
+    foreach name {b gv gy g1 g2 gx gxd cv dv e_rms v_rms cycles} {
         puts [format "%s = %.8g" $name [dict get $result $name]]
     }
 }

@@ -50,6 +50,18 @@ test bgain-offsets-1 {offsets in both stages} -body {
     near [dict get $result b] 0.999 2e-6
 } -result 1
 
+test bgain-banks-1 {CE bank offsets 1.4 mV apart} -body {
+    set result [cayef::bgain::measure [record banks -gv 1.001 -g1 0.999 -g2 1.0008 -cv 1e-3 -dv 0.7e-3]]
+    list [near [dict get $result b] [expr {1.001 * (2 * 0.999 - 1.0008)}] 2e-6] \
+         [near [dict get $result dv] 0.7e-3 1e-6]
+} -result {1 1}
+
+test bgain-banks-2 {CE bank offsets in a window that starts on an odd cycle} -body {
+    set path [record banks_odd -gv 0.9985 -g1 1.002 -g2 0.999 -dv -0.5e-3 -cycles 80]
+    set result [cayef::bgain::measure $path 1025e-9 1900e-9]
+    near [dict get $result b] [expr {0.9985 * (2 * 1.002 - 0.999)}] 2e-6
+} -result 1
+
 test bgain-window-1 {a window of the record, as the trim bench takes its halves} -body {
     set path [record window -gv 1.002 -g1 0.997 -g2 1.001 -cycles 80]
     set result [cayef::bgain::measure $path 1000e-9 1900e-9]
