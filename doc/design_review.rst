@@ -167,3 +167,18 @@ severity, the fix, and the test or run that covers it. A row whose cover is
      - b_untrimmed and b_trimmed come from one corner transient with the code
        switched at cycle 26, and the tt search serves the tt corner.
      - CPU minutes of the CI run in ``doc/simulation_cost.rst``.
+   * - 17
+     - With mismatch the V fit refused the tt search records of the trim
+       bench. In ``signoff sim signoff/cayef.toml trim --corner tt --samples
+       2`` (2026-12-20, commit dd45f1c) sample 1 read a V residual of 0.62 mV
+       rms and sample 2 0.76 mV, and the residuals of sample 1 alternated in
+       sign from cycle to cycle (mean -0.56 mV on even cycles and +0.56 mV on
+       odd ones). The two CE banks take turns, and the charge that their W 16
+       switches inject differs with threshold mismatch (about 0.1 fC on Cf1,
+       about 0.5 mV), which the plan's V fit has no term for.
+     - The V fit carries a term of alternating sign, dV, half the
+       difference of the two banks' offsets. Refitted, the two records read
+       V residuals of 0.109 and 0.101 mV with dV of -0.67 and +0.76 mV. This
+       changes the plan's fit and is reviewed in section 2.
+     - ``bgain-banks-1`` and ``bgain-banks-2`` in ``tests/bgain.test``, the
+       planted bug ``no_bank_term``, and the ``b_trimmed`` row.

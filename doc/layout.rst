@@ -14,7 +14,7 @@ at its top repeats the schematic's widths, lengths, finger counts and nets, and
 the script stops with an error when the table and the schematic disagree.
 
 The layout is 198.6 um wide and 172.8 um high (34,318 um2). Its wiring adds up
-to 2,609 fF in the extraction, against 7,891 fF for the first pass.
+to 2,678 fF in the extraction, against 7,891 fF for the first pass.
 
 1.1 Floorplan
 -------------
@@ -168,6 +168,11 @@ about 1 % of their on resistance. The extraction is capacitance only, so this
 is not in the simulated netlist. The other switches have contacts along the
 whole strip and fingers of at most 4 um.
 
+The switches of trim bit k are W 2^k, so every bit charges its units in about
+the same time. From bit 1 up they are drawn in two fingers, 1, 2 and 4 um wide,
+which makes the rows of bits 1 to 3 equally long. The rows start next to the
+left spines and pass under the metal4 risers of the phases and E lines.
+
 1.4 Wiring
 ----------
 
@@ -212,7 +217,7 @@ results are given below.
    * - lvs
      - 380 devices and 66 ports match the schematic
    * - pex
-     - Capacitance only, 2,609 fF of wiring in all
+     - Capacitance only, 2,678 fF of wiring in all
    * - spec, b_caps and b_caps_drawn
      - Met at every corner, 0.99848 to 1.0037
 
@@ -294,19 +299,19 @@ per-unit share of Cx or CV is counted so.
      - 96.5, 101.3
      - 120
    * - eop, eon
-     - 133.4, 145.4
+     - 136.9, 150.8
      - 12.0, 12.1
-     - 121.4, 133.3
+     - 124.9, 138.7
      - 150
    * - p1, p1_b
-     - 110.2, 105.6
+     - 119.1, 113.1
      -
-     - 110.2, 105.6
+     - 119.1, 113.1
      - 100
    * - p2, p2_b
-     - 97.8, 91.0
+     - 103.9, 95.4
      -
-     - 97.8, 91.0
+     - 103.9, 95.4
      - 100
 
 The same netlist gives the following couplings between each summing node and
@@ -422,7 +427,7 @@ and the bank nets' capacitance to vss was 23.43 and 18.08 fF (tap, tan),
 28.36 fF (bbp, bbn); bap had 1.53 fF to b2en, 1.21 fF to von and 0.66 fF to
 bxn, against 0.12 to 0.14 fF for ban on the p side.
 
-``make layout`` took 1.7 s of CPU time and the sign-off run above 24.7 s, on
+``make layout`` took 1.1 s of CPU time and the sign-off run above 20.3 s, on
 the machine where the figures were made.
 
 3. Open points
@@ -444,8 +449,12 @@ together, so this carries no charge while it holds. The CE arrangement was
 not simulated in the loop.
 
 The C2E switches M2EP and M2EN lie right of the CE bank switches, so the p1
-and p1_b tracks of the V landing run across the CE columns to them, and p1
-and p1_b carry 10.2 and 5.6 fF beyond their aim of 100 fF.
+and p1_b tracks of the V landing run across the CE columns to them. The phase
+tracks of the trim rows run the length of the wider rows of bits 1 to 3. p1
+and p1_b carry 19.1 and 13.1 fF beyond their aim of 100 fF, and p2 carries
+3.9 fF beyond it. The wider trim switches also add 22 um of nfet gate to p1
+and 11 um to p2, and as much pfet gate to p1_b and p2_b, which is not wiring
+and is not in these figures.
 
 The bridge node ftp has 1.40 fF to s1p, about 0.7 fF beyond the bridge unit's
 own share, which enlarges the trim step by about 7 %. It was not simulated in

@@ -77,48 +77,48 @@ set switches {
     MT0N6   pfet_01v8_lvt      1  0.35  1  mt0n     trim0    eon      vdd
     MT0S1   nfet_01v8_lvt      1   0.5  1  bt0p     p2       bt0n     vss
     MT0S2   pfet_01v8_lvt      1  0.35  1  bt0p     p2_b     bt0n     vdd
-    MT1P1   nfet_01v8_lvt      1   0.5  1  bt1p     p1       mt1p     vss
-    MT1P2   pfet_01v8_lvt      1  0.35  1  bt1p     p1_b     mt1p     vdd
-    MT1P3   nfet_01v8_lvt      1   0.5  1  mt1p     trim1    eon      vss
-    MT1P4   pfet_01v8_lvt      1  0.35  1  mt1p     trim1_b  eon      vdd
-    MT1P5   nfet_01v8_lvt      1   0.5  1  mt1p     trim1_b  eop      vss
-    MT1P6   pfet_01v8_lvt      1  0.35  1  mt1p     trim1    eop      vdd
-    MT1N1   nfet_01v8_lvt      1   0.5  1  bt1n     p1       mt1n     vss
-    MT1N2   pfet_01v8_lvt      1  0.35  1  bt1n     p1_b     mt1n     vdd
-    MT1N3   nfet_01v8_lvt      1   0.5  1  mt1n     trim1    eop      vss
-    MT1N4   pfet_01v8_lvt      1  0.35  1  mt1n     trim1_b  eop      vdd
-    MT1N5   nfet_01v8_lvt      1   0.5  1  mt1n     trim1_b  eon      vss
-    MT1N6   pfet_01v8_lvt      1  0.35  1  mt1n     trim1    eon      vdd
-    MT1S1   nfet_01v8_lvt      1   0.5  1  bt1p     p2       bt1n     vss
-    MT1S2   pfet_01v8_lvt      1  0.35  1  bt1p     p2_b     bt1n     vdd
-    MT2P1   nfet_01v8_lvt      1   0.5  1  bt2p     p1       mt2p     vss
-    MT2P2   pfet_01v8_lvt      1  0.35  1  bt2p     p1_b     mt2p     vdd
-    MT2P3   nfet_01v8_lvt      1   0.5  1  mt2p     trim2    eon      vss
-    MT2P4   pfet_01v8_lvt      1  0.35  1  mt2p     trim2_b  eon      vdd
-    MT2P5   nfet_01v8_lvt      1   0.5  1  mt2p     trim2_b  eop      vss
-    MT2P6   pfet_01v8_lvt      1  0.35  1  mt2p     trim2    eop      vdd
-    MT2N1   nfet_01v8_lvt      1   0.5  1  bt2n     p1       mt2n     vss
-    MT2N2   pfet_01v8_lvt      1  0.35  1  bt2n     p1_b     mt2n     vdd
-    MT2N3   nfet_01v8_lvt      1   0.5  1  mt2n     trim2    eop      vss
-    MT2N4   pfet_01v8_lvt      1  0.35  1  mt2n     trim2_b  eop      vdd
-    MT2N5   nfet_01v8_lvt      1   0.5  1  mt2n     trim2_b  eon      vss
-    MT2N6   pfet_01v8_lvt      1  0.35  1  mt2n     trim2    eon      vdd
-    MT2S1   nfet_01v8_lvt      1   0.5  1  bt2p     p2       bt2n     vss
-    MT2S2   pfet_01v8_lvt      1  0.35  1  bt2p     p2_b     bt2n     vdd
-    MT3P1   nfet_01v8_lvt      1   0.5  1  bt3p     p1       mt3p     vss
-    MT3P2   pfet_01v8_lvt      1  0.35  1  bt3p     p1_b     mt3p     vdd
-    MT3P3   nfet_01v8_lvt      1   0.5  1  mt3p     trim3    eon      vss
-    MT3P4   pfet_01v8_lvt      1  0.35  1  mt3p     trim3_b  eon      vdd
-    MT3P5   nfet_01v8_lvt      1   0.5  1  mt3p     trim3_b  eop      vss
-    MT3P6   pfet_01v8_lvt      1  0.35  1  mt3p     trim3    eop      vdd
-    MT3N1   nfet_01v8_lvt      1   0.5  1  bt3n     p1       mt3n     vss
-    MT3N2   pfet_01v8_lvt      1  0.35  1  bt3n     p1_b     mt3n     vdd
-    MT3N3   nfet_01v8_lvt      1   0.5  1  mt3n     trim3    eop      vss
-    MT3N4   pfet_01v8_lvt      1  0.35  1  mt3n     trim3_b  eop      vdd
-    MT3N5   nfet_01v8_lvt      1   0.5  1  mt3n     trim3_b  eon      vss
-    MT3N6   pfet_01v8_lvt      1  0.35  1  mt3n     trim3    eon      vdd
-    MT3S1   nfet_01v8_lvt      1   0.5  1  bt3p     p2       bt3n     vss
-    MT3S2   pfet_01v8_lvt      1  0.35  1  bt3p     p2_b     bt3n     vdd
+    MT1P1   nfet_01v8_lvt      2   0.5  2  bt1p     p1       mt1p     vss
+    MT1P2   pfet_01v8_lvt      2  0.35  2  bt1p     p1_b     mt1p     vdd
+    MT1P3   nfet_01v8_lvt      2   0.5  2  mt1p     trim1    eon      vss
+    MT1P4   pfet_01v8_lvt      2  0.35  2  mt1p     trim1_b  eon      vdd
+    MT1P5   nfet_01v8_lvt      2   0.5  2  mt1p     trim1_b  eop      vss
+    MT1P6   pfet_01v8_lvt      2  0.35  2  mt1p     trim1    eop      vdd
+    MT1N1   nfet_01v8_lvt      2   0.5  2  bt1n     p1       mt1n     vss
+    MT1N2   pfet_01v8_lvt      2  0.35  2  bt1n     p1_b     mt1n     vdd
+    MT1N3   nfet_01v8_lvt      2   0.5  2  mt1n     trim1    eop      vss
+    MT1N4   pfet_01v8_lvt      2  0.35  2  mt1n     trim1_b  eop      vdd
+    MT1N5   nfet_01v8_lvt      2   0.5  2  mt1n     trim1_b  eon      vss
+    MT1N6   pfet_01v8_lvt      2  0.35  2  mt1n     trim1    eon      vdd
+    MT1S1   nfet_01v8_lvt      2   0.5  2  bt1p     p2       bt1n     vss
+    MT1S2   pfet_01v8_lvt      2  0.35  2  bt1p     p2_b     bt1n     vdd
+    MT2P1   nfet_01v8_lvt      4   0.5  2  bt2p     p1       mt2p     vss
+    MT2P2   pfet_01v8_lvt      4  0.35  2  bt2p     p1_b     mt2p     vdd
+    MT2P3   nfet_01v8_lvt      4   0.5  2  mt2p     trim2    eon      vss
+    MT2P4   pfet_01v8_lvt      4  0.35  2  mt2p     trim2_b  eon      vdd
+    MT2P5   nfet_01v8_lvt      4   0.5  2  mt2p     trim2_b  eop      vss
+    MT2P6   pfet_01v8_lvt      4  0.35  2  mt2p     trim2    eop      vdd
+    MT2N1   nfet_01v8_lvt      4   0.5  2  bt2n     p1       mt2n     vss
+    MT2N2   pfet_01v8_lvt      4  0.35  2  bt2n     p1_b     mt2n     vdd
+    MT2N3   nfet_01v8_lvt      4   0.5  2  mt2n     trim2    eop      vss
+    MT2N4   pfet_01v8_lvt      4  0.35  2  mt2n     trim2_b  eop      vdd
+    MT2N5   nfet_01v8_lvt      4   0.5  2  mt2n     trim2_b  eon      vss
+    MT2N6   pfet_01v8_lvt      4  0.35  2  mt2n     trim2    eon      vdd
+    MT2S1   nfet_01v8_lvt      4   0.5  2  bt2p     p2       bt2n     vss
+    MT2S2   pfet_01v8_lvt      4  0.35  2  bt2p     p2_b     bt2n     vdd
+    MT3P1   nfet_01v8_lvt      8   0.5  2  bt3p     p1       mt3p     vss
+    MT3P2   pfet_01v8_lvt      8  0.35  2  bt3p     p1_b     mt3p     vdd
+    MT3P3   nfet_01v8_lvt      8   0.5  2  mt3p     trim3    eon      vss
+    MT3P4   pfet_01v8_lvt      8  0.35  2  mt3p     trim3_b  eon      vdd
+    MT3P5   nfet_01v8_lvt      8   0.5  2  mt3p     trim3_b  eop      vss
+    MT3P6   pfet_01v8_lvt      8  0.35  2  mt3p     trim3    eop      vdd
+    MT3N1   nfet_01v8_lvt      8   0.5  2  bt3n     p1       mt3n     vss
+    MT3N2   pfet_01v8_lvt      8  0.35  2  bt3n     p1_b     mt3n     vdd
+    MT3N3   nfet_01v8_lvt      8   0.5  2  mt3n     trim3    eop      vss
+    MT3N4   pfet_01v8_lvt      8  0.35  2  mt3n     trim3_b  eop      vdd
+    MT3N5   nfet_01v8_lvt      8   0.5  2  mt3n     trim3_b  eon      vss
+    MT3N6   pfet_01v8_lvt      8  0.35  2  mt3n     trim3    eon      vdd
+    MT3S1   nfet_01v8_lvt      8   0.5  2  bt3p     p2       bt3n     vss
+    MT3S2   pfet_01v8_lvt      8  0.35  2  bt3p     p2_b     bt3n     vdd
     MVP1    nfet_01v8_lvt     16   0.5  4  bvp      p2       von      vss
     MVP2    pfet_01v8_lvt     16  0.35  4  bvp      p2_b     von      vdd
     MVN1    nfet_01v8_lvt     16   0.5  4  bvn      p2       vop      vss
@@ -1178,7 +1178,7 @@ set trim_exits [draw_grid $trim_grid $trim_columns tland {
     bt1p trim0 bt1n trim0 bt2p trim1 bt2n trim1 bt3p trim2 bt3n trim2 bfp trim3 bfn trim3
 }]
 foreach {yt down up elements} $trim_rows {
-    place_row $yt 1 $up $down -39.8 $elements
+    place_row $yt 1 $up $down -43.6 $elements
 }
 
 # ------------------------------------------------------------------------------

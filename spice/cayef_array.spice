@@ -278,9 +278,10 @@ XMI2P trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.
 XMI3N trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMI3P trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Each bit has a p1 switch in series with a static selector, all W 1. The
-* largest bit is 74 fF behind 11 kohm (0.8 ns), and its error is attenuated
-* 38 times on the way to the summing node.
+* Each bit has a p1 switch in series with a static selector. OTA2 charges
+* every bit in p1, so the switches of a bit of 2^k units, its bottom short
+* included, are W 2^k. The two pairs in series are then 40 kohm / 2^k at
+* ss_cold, and every bit charges its 2^k x 9.2 fF in about 0.4 ns.
 
 * bit 0, 1 trim unit per side
 XCT0P1 ftp bt0p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -300,27 +301,27 @@ XMT0N6 mt0n trim0   eon  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0
 XMT0S1 bt0p p2      bt0n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT0S2 bt0p p2_b    bt0n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bit 1, 2 trim units per side
+* bit 1, 2 trim units per side, switches W 2 in two fingers of 1
 XCT1P1 ftp bt1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT1P2 ftp bt1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT1N1 ftn bt1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT1N2 ftn bt1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMT1P1 bt1p p1      mt1p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1P2 bt1p p1_b    mt1p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1P3 mt1p trim1   eon  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1P4 mt1p trim1_b eon  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1P5 mt1p trim1_b eop  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1P6 mt1p trim1   eop  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1N1 bt1n p1      mt1n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1N2 bt1n p1_b    mt1n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1N3 mt1n trim1   eop  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1N4 mt1n trim1_b eop  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1N5 mt1n trim1_b eon  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1N6 mt1n trim1   eon  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1S1 bt1p p2      bt1n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1S2 bt1p p2_b    bt1n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1P1 bt1p p1      mt1p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5  nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT1P2 bt1p p1_b    mt1p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT1P3 mt1p trim1   eon  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5  nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT1P4 mt1p trim1_b eon  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT1P5 mt1p trim1_b eop  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5  nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT1P6 mt1p trim1   eop  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT1N1 bt1n p1      mt1n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5  nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT1N2 bt1n p1_b    mt1n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT1N3 mt1n trim1   eop  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5  nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT1N4 mt1n trim1_b eop  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT1N5 mt1n trim1_b eon  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5  nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT1N6 mt1n trim1   eon  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT1S1 bt1p p2      bt1n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5  nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT1S2 bt1p p2_b    bt1n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
-* bit 2, 4 trim units per side
+* bit 2, 4 trim units per side, switches W 4 in two fingers of 2
 XCT2P1 ftp bt2p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT2P2 ftp bt2p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT2P3 ftp bt2p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -329,22 +330,22 @@ XCT2N1 ftn bt2n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT2N2 ftn bt2n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT2N3 ftn bt2n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT2N4 ftn bt2n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMT2P1 bt2p p1      mt2p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2P2 bt2p p1_b    mt2p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2P3 mt2p trim2   eon  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2P4 mt2p trim2_b eon  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2P5 mt2p trim2_b eop  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2P6 mt2p trim2   eop  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2N1 bt2n p1      mt2n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2N2 bt2n p1_b    mt2n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2N3 mt2n trim2   eop  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2N4 mt2n trim2_b eop  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2N5 mt2n trim2_b eon  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2N6 mt2n trim2   eon  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2S1 bt2p p2      bt2n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2S2 bt2p p2_b    bt2n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2P1 bt2p p1      mt2p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5  nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMT2P2 bt2p p1_b    mt2p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMT2P3 mt2p trim2   eon  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5  nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMT2P4 mt2p trim2_b eon  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMT2P5 mt2p trim2_b eop  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5  nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMT2P6 mt2p trim2   eop  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMT2N1 bt2n p1      mt2n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5  nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMT2N2 bt2n p1_b    mt2n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMT2N3 mt2n trim2   eop  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5  nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMT2N4 mt2n trim2_b eop  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMT2N5 mt2n trim2_b eon  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5  nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMT2N6 mt2n trim2   eon  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMT2S1 bt2p p2      bt2n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5  nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMT2S2 bt2p p2_b    bt2n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* bit 3, 8 trim units per side
+* bit 3, 8 trim units per side, switches W 8 in two fingers of 4
 XCT3P1 ftp bt3p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT3P2 ftp bt3p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT3P3 ftp bt3p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -361,20 +362,20 @@ XCT3N5 ftn bt3n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT3N6 ftn bt3n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT3N7 ftn bt3n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT3N8 ftn bt3n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMT3P1 bt3p p1      mt3p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3P2 bt3p p1_b    mt3p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3P3 mt3p trim3   eon  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3P4 mt3p trim3_b eon  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3P5 mt3p trim3_b eop  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3P6 mt3p trim3   eop  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3N1 bt3n p1      mt3n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3N2 bt3n p1_b    mt3n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3N3 mt3n trim3   eop  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3N4 mt3n trim3_b eop  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3N5 mt3n trim3_b eon  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3N6 mt3n trim3   eon  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3S1 bt3p p2      bt3n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3S2 bt3p p2_b    bt3n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3P1 bt3p p1      mt3p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5  nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMT3P2 bt3p p1_b    mt3p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMT3P3 mt3p trim3   eon  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5  nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMT3P4 mt3p trim3_b eon  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMT3P5 mt3p trim3_b eop  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5  nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMT3P6 mt3p trim3   eop  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMT3N1 bt3n p1      mt3n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5  nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMT3N2 bt3n p1_b    mt3n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMT3N3 mt3n trim3   eop  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5  nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMT3N4 mt3n trim3_b eop  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMT3N5 mt3n trim3_b eon  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5  nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMT3N6 mt3n trim3   eon  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMT3S1 bt3p p2      bt3n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5  nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMT3S2 bt3p p2_b    bt3n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * ==============================================================================
 * E stage (OTA2)
