@@ -45,7 +45,7 @@ proc trim_source {bit first second} {
     set level1 [expr {($first >> $bit) & 1 ? "{vdd}" : "0"}]
     set level2 [expr {($second >> $bit) & 1 ? "{vdd}" : "0"}]
     set at [expr {$switch * $period + 1e-9}]
-    return "Vtrim$bit trim${bit}_s 0 pwl(0 $level1 [format %.4g $at] $level1 [format %.4g [expr {$at + 200e-12}]] $level2)\nRtrim$bit trim${bit}_s trim$bit 50"
+    return "Vtrim$bit trim${bit}_s 0 pwl(0 $level1 [format %.6g $at] $level1 [format %.6g [expr {$at + 200e-12}]] $level2)\nRtrim$bit trim${bit}_s trim$bit 50"
 }
 
 proc write_deck {name header first second cycles} {
@@ -149,9 +149,10 @@ proc halves {name} {
 }
 
 proc report {label result} {
-    puts [format "%s: b %.6f GV %.6f GY %.6f g1 %.6f g2 %.6f residual E %.2e V %.2e V rms over %d cycles" \
-        $label [dict get $result b] [dict get $result gv] [dict get $result gy] [dict get $result g1] \
-        [dict get $result g2] [dict get $result e_rms] [dict get $result v_rms] [dict get $result cycles]]
+    puts [format "%s: b %.6f (standard error %.2e) GV %.6f GY %.6f g1 %.6f g2 %.6f (banks %.6f %.6f) dV %.2e V residual E %.2e V %.2e V rms over %d cycles" \
+        $label [dict get $result b] [dict get $result b_error] [dict get $result gv] [dict get $result gy] \
+        [dict get $result g1] [dict get $result g2] [dict get $result g2even] [dict get $result g2odd] \
+        [dict get $result dv] [dict get $result e_rms] [dict get $result v_rms] [dict get $result cycles]]
 }
 
 # ------------------------------------------------------------------------------

@@ -6,53 +6,285 @@ CAYEF simulation cost
 =====================
 
 The run counts of the benches follow r, the CPU seconds that ngspice takes
-for one simulated 25 ns clock cycle of the whole modulator. r was measured on
-the dc deck (benches/dc.sp, cayef_core with 1,136 MOS, 233 MIM capacitors
-and 17 resistors after flattening, 72 cycles), one ngspice thread a run, with
-the analysis time that ``rusage time`` reports, including the operating point.
+for one simulated 25 ns clock cycle of the whole modulator. r is the user and
+system time that ``/usr/bin/time`` reports for the whole ngspice process,
+divided by the cycles of the run, so it includes parsing and the operating
+point. The analysis time that ``rusage time`` prints follows the wall clock
+and grows with the load of the machine (365.6 s against 321.3 s of CPU in run
+D1), and the earlier figures of 3.9 s and 6.4 s were read from it.
+
+The deck measured is the dc deck at tt and xdc 0.04 of commit dd45f1c, with
+the extracted array. After flattening it contains the parts in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Count
+   * - MOS
+     - 1,171
+   * - MIM capacitors
+     - 407, of which 174 are array dummies with both plates on vss
+   * - Coupling capacitors of the extraction
+     - 1,286
+   * - Poly resistors
+     - 19
+   * - Circuit equations
+     - 6,323
+   * - Matrix non-zeros after KLU fill-in
+     - 47,716
+
+Device evaluation takes most of the time. In run D1 the matrix load took
+268.5 s of the 365.6 s of analysis, the KLU factor 45.8 s, the solve 11.4 s
+and the truncation error check 12.1 s. A cycle holds 151 accepted and 36
+rejected time points and 892 Newton iterations, about 4.8 iterations a point.
+
+All runs below were made on 2026-12-20 from a clone of commit dd45f1c, one
+ngspice thread each, while other runs kept the load average of the 8-core
+machine between about 4 and 13. Runs D0 and T0 are ``signoff sim`` runs. The hand runs are
+``ngspice -b`` on a copy of the deck that D0 or T0 wrote, with ``rusage all``
+added and only the option or ``.tran`` line changed, timed with
+``/usr/bin/time``. The runs are listed in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
+     - Command or deck
      - Solver settings
-     - r (s a cycle)
-   * - First dc deck, 8 cycles, hand run, 2026-12-19
-     - SPARSE, 50 ps step cap
-     - about 34
-   * - Same deck, 8 cycles, hand run
-     - KLU, 0.5 ns step cap
-     - 12.5
-   * - Same deck, 8 cycles, hand run
-     - KLU and device bypass, 0.5 ns step cap
-     - 9.1
-   * - Full run of commit 8c135a1, dc bench, 12 runs of 72 cycles, six at once
-     - KLU and device bypass, 0.5 ns step cap
-     - 3.5 to 4.1 (mean 3.9)
+   * - D0
+     - ``signoff sim signoff/cayef.toml dc --corner tt --at xdc=0.04``
+     - KLU, device bypass, 0.5 ns step cap (as committed)
+   * - D1
+     - dc deck of D0, 74 cycles
+     - as committed
+   * - D2
+     - dc deck of D0
+     - 1 ns step cap (fourth ``.tran`` argument)
+   * - D3
+     - dc deck of D0
+     - ``method=gear``
+   * - D4
+     - dc deck of D0
+     - ``reltol=1e-4``
+   * - D5
+     - dc deck of D0
+     - no device bypass
+   * - D6
+     - dc deck of D0
+     - ``reltol=1e-4``, no device bypass
+   * - T0
+     - ``signoff sim signoff/cayef.toml trim --corner tt --samples 0``
+     - KLU, 0.5 ns step cap (as committed)
+   * - T1
+     - search deck of T0, code 1000 to cycle 60, code 12 to cycle 110
+     - as committed
+   * - T2
+     - deck of T1
+     - ``reltol=1e-4``
+   * - T3
+     - search deck of T0, 46 cycles
+     - device bypass added
 
-The 8-cycle runs carry about 30 s of operating point each, which the 72-cycle
-runs spread thinly, so r was 3.9 s with the settings that the benches use.
+The dc runs gave the figures in the following table. The codes are the 64
+outputs that benches/dc_post.tcl reads.
 
-The second OTA, the widened switches and the drawn array raised r. Two dc
-runs at tt (xdc 0.04, 74 cycles) made side by side on 2026-12-20 with
-``signoff sim signoff/cayef.toml dc``, one on the schematic array
-(``--schematic``) and one on the extracted array, took 372 s and 477 s of
-analysis time, so r is about 5.0 s on the schematic and 6.4 s on the
-extracted array, whose 1,254 coupling capacitors cost about 28 %. The machine
-carried other runs at the time, which inflates both. The hand-written clock
-generator and DAC drivers cut 281 devices and each Newton iteration by 19 %,
-but their sharper edges added time points, so a run fell only 8 % (394 s to
-399 s against 430 s to 435 s, two hand runs of each, same deck).
-The wake deck adds the sequencer and the top level and ran 120 cycles in
-about 600 s at tt (5 s a cycle) in ``signoff sim signoff/cayef.toml wake
---corner tt``.
+.. list-table::
+   :header-rows: 1
 
+   * - Run
+     - CPU (s)
+     - r (s)
+     - Points accepted, rejected
+     - Newton iterations
+     - dc.error_pct
+     - dc.power_mw
+     - Codes changed, first
+   * - D0
+     - not timed
+     - not timed
+     - not counted
+     - not counted
+     - 0.0758
+     - 5.6268
+     - reference
+   * - D1
+     - 321.3
+     - 4.34
+     - 11,198, 2,700
+     - 66,019
+     - 0.075758
+     - 5.62680
+     - none
+   * - D2
+     - 284.3
+     - 3.84
+     - 10,079, 2,719
+     - 62,666
+     - 0.040246
+     - 5.62636
+     - 12, output 15
+   * - D3
+     - 485.7
+     - 6.56
+     - 16,513, 4,908
+     - 92,357
+     - 0.075758
+     - 5.62064
+     - 15, output 28
+   * - D4
+     - 772.0
+     - 10.43
+     - 29,008, 10,946
+     - 157,864
+     - 0.063920
+     - 5.62492
+     - 26, output 1
+   * - D5
+     - 391.8
+     - 5.29
+     - 11,202, 2,704
+     - 66,058
+     - 0.063920
+     - 5.62663
+     - 15, output 18
+   * - D6
+     - 927.5
+     - 12.53
+     - 28,977, 10,891
+     - 157,245
+     - 0.052083
+     - 5.62454
+     - 22, output 1
 
-2. Run counts and CI time
+Every setting that moves the time grid changed some codes, and dc.error_pct
+moved by 0.012 to 0.036 % FS, against the 0.005 % FS that a setting change
+may move it. The sum of the 64 codes stayed at 241 in every run, and the
+error moved only because the triangular weight falls on the changed codes
+at other places. The figure thus carries a numerical scatter of about
+0.04 % FS, which is 8 % of its limit. No setting was kept,
+and r stays at 4.34 s on the dc deck.
+
+Device bypass saves 18 % on the dc deck (D5 against D1) but must not be used
+in the trim deck. In run T3 it held V near zero until cycle 9 and left
+it wrong until about cycle 19, so the fit of the code 1000 half gave b of
+0.7365 with an E residual of 14.4 mV rms. The trim deck therefore runs
+without bypass at r of 5.39 s (T1, 592.6 s of CPU for 110 cycles).
+
+2. Trim record length
+=====================
+
+The b fit skips 4 samples of each window and needs at least three codes in
+it. Windows of the T1 and T2 records, refitted by
+``cayef::bgain::fit`` with its residual limit raised, gave the values in
+the following table. Windows start at cycle 4 for code 1000 and at cycle 60
+for code 12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Window (cycles)
+     - Samples
+     - b, T1
+     - V residual, T1 (mV rms)
+     - b, T2
+     - V residual, T2 (mV rms)
+   * - 1000
+     - 14
+     - 10
+     - 0.992535
+     - 0.115
+     - 0.995669
+     - 0.097
+   * - 1000
+     - 18
+     - 14
+     - 0.995348
+     - 0.127
+     - 0.997395
+     - 0.092
+   * - 1000
+     - 22
+     - 18
+     - 0.996538
+     - 0.126
+     - 0.998105
+     - 0.114
+   * - 1000
+     - 30
+     - 26
+     - 0.999514
+     - 0.169
+     - 0.999258
+     - 0.136
+   * - 1000
+     - 42
+     - 38
+     - 0.999622
+     - 0.166
+     - 0.999364
+     - 0.143
+   * - 1000
+     - 56
+     - 52
+     - 0.999783
+     - 0.171
+     - 0.999614
+     - 0.140
+   * - 12
+     - 16
+     - 11
+     - 1.006135
+     - 0.127
+     - 1.005860
+     - 0.081
+   * - 12
+     - 20
+     - 15
+     - 1.006516
+     - 0.117
+     - 1.006837
+     - 0.097
+   * - 12
+     - 30
+     - 25
+     - 1.006400
+     - 0.107
+     - 1.007621
+     - 0.103
+   * - 12
+     - 50
+     - 44
+     - 1.006415
+     - 0.118
+     - 1.008832
+     - 0.149
+
+The committed halves (T0, cycles 4 to 26 and 26 to 46) gave b of 0.996536
+and 1.006892 with V residuals of 0.126 mV and 0.127 mV rms, so the search at
+tt is refused on the nominal sample and the run ends before its corner
+record. Windows of 12 cycles hold too few samples, and some windows of 14
+cycles hold only two codes.
+
+In T1 the V residual is above 0.1 mV rms in every window. A tenfold tighter
+reltol (T2) brings it under the limit only in windows of 20 cycles or fewer,
+so the residual comes from the circuit or the fitted equation and not from
+the solver. b moves by up to 7e-3 with the window length and by up to 3e-3
+with reltol, where GV moves from 1.0077 to 1.0096. No window length keeps b within 1e-4, so the record
+lengths of benches/trim.tcl are left as they are.
+
+``trim_source`` wrote the switch time with four digits, so a switch at cycle
+40 or later would have given two equal PWL times. It writes six digits now.
+
+3. Run counts and CI time
 =========================
 
-The benches run the counts below in one CI run. The cycles are whole
-modulator cycles of 25 ns.
+The benches run the counts in the following table in one CI run of
+``signoff run signoff/cayef.toml``. The CPU minutes use r of 4.34 s for the
+decks with device bypass (D1) and 5.39 s for the trim deck (T1), both at tt.
+The ss_cold and ff_hot runs were not timed.
 
 .. list-table::
    :header-rows: 1
@@ -60,45 +292,42 @@ modulator cycles of 25 ns.
    * - Bench
      - Runs
      - Cycles a run
+     - CPU (min)
    * - dc (dc_typical, dc, active_power)
      - 12
      - 74 (8 to the ready cycle, 64 outputs, 2 to spare)
+     - 64
    * - wake
      - 3
      - 120, with the sequencer
+     - about 30, from a run of 600 s at tt, not run again
    * - settle
      - 3
      - 10 at 40 MHz and two phases of 75 ns, at tight tolerances
+     - about 10, not run again
    * - standby
      - 1 (ff_hot)
      - 48
-   * - trim
+     - not timed
+   * - trim, search at tt
      - 24 (8 samples at 3 corners)
-     - 46 for the tt search (code 1000, then code 12 from cycle 26), and 46 at
-       the corner (26 at tt) once the search fits
+     - 46 (code 1000, then code 12 from cycle 26)
+     - 99
+   * - trim, corner record once the search fits
+     - 24
+     - 26 at tt, 46 at ss_cold and ff_hot
+     - 85
    * - loop, ota_gain, bias
      - 3 each
      - AC, and a 3 us start-up transient
+     - not timed
    * - planted fault of the OTA
      - 3
      - ota_gain at each corner
+     - not timed
 
-At r of about 6.4 s these come to about 2,500 whole-modulator cycles while the
-trim fit refuses its records at the search, or about 270 CPU minutes, which is
-over the 200 CPU minutes that a 2-core CI machine allows. Once the trim search
-fits, its corner runs add about 1,000 cycles more. The measured CPU time of
-the CI run is given below.
-
-The last clean-clone run of this design (``bash .ci/run`` with CI=true and an
-empty HOME on a fresh clone of commit 27bdf28, with a read-only copy of the
-shared folder beside it, 8 cores) was started at 05:16 on 2026-12-20. By 05:45
-it had passed the 46 measurement tests, caught all 10 planted bugs of the
-tests, passed the lock and rebuilt checks of ``signoff run
-signoff/cayef.toml``, finished 9 of the 12 dc runs (each with the same
-error as the hand runs of the README) and was running the rest with the trim
-bench's tt samples. It had not finished when the session ended, so its wall time and
-CPU minutes are not recorded here. Its spec stage had then run for about 28
-minutes with 8 runs at a time, which points at more than an hour of wall time
-and well over 200 CPU minutes for the whole run. The trim bench costs most,
-because on the extracted array its tt search now fits and each tt sample runs
-its corner record as well.
+While the search is refused, the timed benches come to about 203 CPU
+minutes, against the 200 CPU minutes that a 2-core CI machine allows within
+its 120 minutes. Once it fits, the corner records raise this to about 288 CPU
+minutes. The search at tt is the same transient at every corner of a sample,
+so two thirds of its 99 minutes repeat work that is already done.

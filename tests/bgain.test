@@ -62,6 +62,24 @@ test bgain-banks-2 {CE bank offsets in a window that starts on an odd cycle} -bo
     near [dict get $result b] [expr {0.9985 * (2 * 1.002 - 0.999)}] 2e-6
 } -result 1
 
+test bgain-banks-3 {CE banks 0.25 % apart in gain, b from the mean of their g2} -body {
+    set result [cayef::bgain::measure [record bank_gains -gv 1.0004 -g1 0.9995 -g2 0.9985 -g2odd 1.001 -dv 0.4e-3]]
+    list [near [dict get $result b] [expr {1.0004 * (2 * 0.9995 - 0.5 * (0.9985 + 1.001))}] 2e-6] \
+         [near [expr {[dict get $result g2even] - [dict get $result g2odd]}] -0.0025 1e-6]
+} -result {1 1}
+
+test bgain-banks-4 {the bank offset keeps its sign in both windows of a record} -body {
+    set path [record banks_windows -gv 1.001 -g1 0.999 -g2 1.0 -dv 0.6e-3 -cycles 80]
+    set first  [cayef::bgain::measure $path 100e-9 1000e-9]
+    set second [cayef::bgain::measure $path 1025e-9 1900e-9]
+    list [near [dict get $first dv] 0.6e-3 1e-6] [near [dict get $second dv] 0.6e-3 1e-6]
+} -result {1 1}
+
+test bgain-error-1 {b error reported with the fit} -body {
+    set result [cayef::bgain::measure [record error_small -gv 1.001 -noise 20e-6 -cycles 80]]
+    expr {[dict get $result b_error] > 1e-5 && [dict get $result b_error] < 5e-4}
+} -result 1
+
 test bgain-window-1 {a window of the record, as the trim bench takes its halves} -body {
     set path [record window -gv 1.002 -g1 0.997 -g2 1.001 -cycles 80]
     set result [cayef::bgain::measure $path 1000e-9 1900e-9]
@@ -75,6 +93,10 @@ test bgain-window-1 {a window of the record, as the trim bench takes its halves}
 test bgain-residual-1 {1 mV rms on V leaves too large a residual} -body {
     cayef::bgain::measure [record noisy -noise 1e-3]
 } -returnCodes error -match glob -result {*residual*not taken*}
+
+test bgain-error-2 {a short window whose b is too uncertain} -body {
+    cayef::bgain::measure [record uncertain -noise 0.09e-3 -cycles 80] 1000e-9 1400e-9
+} -returnCodes error -match glob -result {*standard error of b*not taken*}
 
 test bgain-missing-1 {a missing record} -body {
     cayef::bgain::measure [file join $scratch absent.txt]

@@ -6,7 +6,7 @@
 
 proc loop_record {path args} {
     set options {
-        gy 1.0 gv 1.0 g1 1.0 g2 1.0 gx 1.0 cv 0.0 dv 0.0 ce 0.0
+        gy 1.0 gv 1.0 g1 1.0 g2 1.0 g2odd {} gx 1.0 cv 0.0 dv 0.0 ce 0.0
         delay 0.0 units {1 1 1 1 1 1 1} noise 0.0 cycles 60 seed 7
         amplitude 0.25 vdd 1.8
     }
@@ -16,6 +16,7 @@ proc loop_record {path args} {
         dict set options $key $value
     }
     dict with options {}
+    if {$g2odd eq ""} { set g2odd $g2 }
 
     set period 25e-9
     set step   0.25e-9
@@ -44,8 +45,10 @@ proc loop_record {path args} {
     for {set n 0} {$n < $cycles} {incr n} {
         set t1 [expr {$n * $period + 12.125e-9}]
         set x [apply $input [expr {$t1 - $delay}] $amplitude]
+        # the bank that dumps alternates with the cycle
         set bank [expr {$n % 2 ? -$dv : $dv}]
-        set v [expr {$gx * $x - 2.0 * $g1 * $eold1 + $g2 * $eold2 + $cv + $bank + $noise * [apply $gauss]}]
+        set g2bank [expr {$n % 2 ? $g2odd : $g2}]
+        set v [expr {$gx * $x - 2.0 * $g1 * $eold1 + $g2bank * $eold2 + $cv + $bank + $noise * [apply $gauss]}]
         set code 0
         set level 0.0
         for {set k 0} {$k < 7} {incr k} {
