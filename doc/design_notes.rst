@@ -343,3 +343,29 @@ Planted pair fault with the third OTA
    runs of ota_gain on a patched copy), because the starved branch still
    gains at mid-swing. The swing ends read 48.5 dB at ss_cold, 52.6 dB at tt
    and 59.7 dB at ff_hot, so the fault now names the ota_a0_swing row.
+
+1.8 b fit with mismatch
+-----------------------
+
+CE bank offsets and gains
+   With mismatch samples the tt search records of ``signoff sim
+   signoff/cayef.toml trim --corner tt --samples 2`` (2026-12-20, commit
+   dd45f1c) read V residuals of 0.62 and 0.76 mV rms, alternating in sign from
+   cycle to cycle. The two CE banks inject different charge as their W 16
+   switches open, and they differ in gain by 0.09 % to 0.25 %. The V fit now
+   carries an alternating offset and one g2 for each bank, the E fit an
+   alternating offset, and b is taken with the mean of the two g2. The same
+   records then read 0.044 to 0.094 mV.
+
+Standard error of b
+   A residual under 0.1 mV rms over 14 to 18 cycles still leaves b uncertain
+   by about 0.1 %. The fit refuses b whose standard error exceeds 0.1 %.
+
+Solver tolerance and window length
+   On the nominal sample, records of 110 cycles at reltol 1e-3 and 1e-4 read
+   b apart by up to 0.26 % in the second window and GV apart by 0.19 %, and
+   the V residual grew from about 0.07 mV over 18 cycles to 0.11 to 0.17 mV
+   over 50 (hand runs on copies of the trim deck, section 2 of
+   doc/simulation_cost.rst). The records therefore carry an effect that the
+   fit does not model, and its cause is not found yet. The record lengths and
+   the trim deck's tolerances were left as they are.

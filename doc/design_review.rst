@@ -179,6 +179,86 @@ severity, the fix, and the test or run that covers it. A row whose cover is
      - The V fit carries a term of alternating sign, dV, half the
        difference of the two banks' offsets. Refitted, the two records read
        V residuals of 0.109 and 0.101 mV with dV of -0.67 and +0.76 mV. This
-       changes the plan's fit and is reviewed in section 2.
+       changes the plan's fit and was reviewed (section 2), which added one
+       g2 for each bank and a limit on the standard error of b.
      - ``bgain-banks-1`` and ``bgain-banks-2`` in ``tests/bgain.test``, the
        planted bug ``no_bank_term``, and the ``b_trimmed`` row.
+
+
+2. Review of the changed b fit
+==============================
+
+The alternating bank offset of finding 17 changes the plan's V fit. The
+change was reviewed by a reviewer who had only the specification, the plan
+and the change, and who built each case from copies of tcl/bgain.tcl and the
+behavioural record writer of the tests, and from copies of three transistor
+records of the trim bench (the nominal sample and mismatch samples 1 and 2
+at tt, 2026-12-20). No transistor simulation was run for the review. The
+findings that the reviewer showed with a case are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The two CE banks also differ in gain. Fitted with one g2 for each
+       bank, the transistor windows read g2 of the even bank 0.09 % to
+       0.25 % above the odd bank, with the same sign in all six windows, and
+       the two mismatch search records were still refused (0.109 and 0.101 mV).
+     - high
+     - The V fit takes one g2 for each bank, and b is GV (2 g1 - g2), with g2
+       the mean of the two. The six windows then read V residuals of 0.044
+       to 0.094 mV.
+     - ``bgain-banks-3`` and the planted bug ``one_bank_gain``.
+   * - R2
+     - With bank gains 0.25 % apart, behavioural records with the trim
+       bench's windows were accepted by the fit with one g2 with b off by up
+       to 0.15 %.
+     - high
+     - Same as R1.
+     - ``bgain-banks-3``.
+   * - R3
+     - A 0.1 mV residual limit on 14 to 18 rows does not bound the error of
+       b. A record with 0.1 mV of white noise on V was accepted with b off by
+       0.4 %, and the transistor windows carried a standard error of
+       2 g1 - g2 of 0.07 % to 0.13 %.
+     - high
+     - The fit computes the standard error of b from both fits (with the
+       unknowns' degrees of freedom taken off) and refuses b above 0.1 %,
+       a fifth of the b_trimmed window. The trim bench prints it beside b.
+       The record lengths were kept for the CPU budget.
+     - ``bgain-error-1``, ``bgain-error-2`` and the planted bug
+       ``no_b_error_limit``.
+   * - R4
+     - The residual is divided by the row count, so each added column lowers
+       it by itself (3 of 60 noisy windows moved from refused to accepted).
+     - low
+     - Covered by the limit of R3, whose variance takes the unknowns off.
+     - ``bgain-error-2``.
+   * - R5
+     - The sign of dV followed the first row of the window, so the two
+       windows of one record read dV of -0.67 and +0.64 mV for the same banks.
+     - low
+     - The bank sign counts the rst1 falls of the whole record.
+     - ``bgain-banks-4``.
+   * - R6
+     - The E fit also carries a term that alternates with the bank (dE of
+       -0.046 and +0.039 mV on the mismatch records), which moved GV by 0.03 %.
+     - low
+     - The E fit carries dE.
+     - ``bgain-banks-5``.
+
+The reviewer also found the fit sound for input content at and near fs/2
+(b moved by less than 0.003 %), and showed that the dc row cannot see an
+alternating offset, because the weights of the 64-output triangle sum to zero
+over alternate outputs. Two questions were raised without a case. dV has no
+upper bound, so a gross bank fault would pass the fit while it uses quantizer
+headroom; dV is printed by the trim bench but not limited. The source of the
+bank gain difference on the nominal sample (0.09 % to 0.14 %) was not traced
+to the layout.

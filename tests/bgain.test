@@ -68,6 +68,12 @@ test bgain-banks-3 {CE banks 0.25 % apart in gain, b from the mean of their g2} 
          [near [expr {[dict get $result g2even] - [dict get $result g2odd]}] -0.0025 1e-6]
 } -result {1 1}
 
+test bgain-banks-5 {an alternating offset on E as well} -body {
+    set result [cayef::bgain::measure [record banks_e -gv 1.0015 -g1 0.9992 -g2 1.0004 -dv 0.5e-3 -de -0.3e-3]]
+    list [near [dict get $result b] [expr {1.0015 * (2 * 0.9992 - 1.0004)}] 2e-6] \
+         [near [dict get $result de] -0.3e-3 1e-6]
+} -result {1 1}
+
 test bgain-banks-4 {the bank offset keeps its sign in both windows of a record} -body {
     set path [record banks_windows -gv 1.001 -g1 0.999 -g2 1.0 -dv 0.6e-3 -cycles 80]
     set first  [cayef::bgain::measure $path 100e-9 1000e-9]

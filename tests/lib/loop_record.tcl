@@ -6,7 +6,7 @@
 
 proc loop_record {path args} {
     set options {
-        gy 1.0 gv 1.0 g1 1.0 g2 1.0 g2odd {} gx 1.0 cv 0.0 dv 0.0 ce 0.0
+        gy 1.0 gv 1.0 g1 1.0 g2 1.0 g2odd {} gx 1.0 cv 0.0 dv 0.0 ce 0.0 de 0.0
         delay 0.0 units {1 1 1 1 1 1 1} noise 0.0 cycles 60 seed 7
         amplitude 0.25 vdd 1.8
     }
@@ -56,7 +56,7 @@ proc loop_record {path args} {
             incr code $high
             set level [expr {$level + ($high ? 1.0 : -1.0) * [lindex $units $k] * 0.075}]
         }
-        set e [expr {$gy * $level - $gv * $v + $ce}]
+        set e [expr {$gy * $level - $gv * $v + $ce + ($n % 2 ? -$de : $de)}]
         lappend samples $v $e $code
         set eold2 $eold1
         set eold1 $e
