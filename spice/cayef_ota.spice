@@ -14,8 +14,8 @@ XB1 vbp   ibias vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6 ad=5.22 as=6.96 
 XB5 vbpc  ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74   ; 2x XB0, 40 uA into the PMOS cascode diode
 
 * PMOS reference, a replica of one source and its cascode at 60 uA
-XB2 pmid vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=54   l=1.05 nf=6 ad=7.83  as=10.44 pd=55.74 ps=74.32   ; XP1 / 6.5, same current density
-XB3 vbp  vbpc pmid vdd sky130_fd_pr__pfet_01v8 w=37.6 l=0.5  nf=4 ad=5.452 as=8.178 pd=38.76 ps=58.14   ; XPC1 density, so that pmid sits at the fold node
+XB2 pmid vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=54   l=1.05 nf=6 ad=7.83  as=10.44 pd=55.74 ps=74.32   ; XP1 / 7.2, same current density
+XB3 vbp  vbpc pmid vdd sky130_fd_pr__pfet_01v8 w=37.6 l=0.5  nf=4 ad=5.452 as=8.178 pd=38.76 ps=58.14   ; near XPC1 density, so that pmid sits near the fold node
 
 * PMOS cascode gate
 XB4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.5 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18   ; puts the fold nodes 0.25 V below vdd at ss_cold
@@ -49,18 +49,18 @@ XD7 cmfb  sense vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.5 nf=1 ad=0.29   as=0
 * Input pair and tail
 * ------------------------------------------------------------------------------
 
-XT   tail  ibias vss  vss sky130_fd_pr__nfet_01v8     w=510   l=0.5  nf=85 ad=74.82  as=74.82 pd=540.94 ps=540.94   ; 42.5x XB0, 800 uA at tt, 0.17 V across it at ss_cold
-XI1  casn  inp   tail vss sky130_fd_pr__nfet_01v8_lvt w=115.2 l=0.15 nf=18 ad=16.704 as=18.56 pd=120.42 ps=133.8   ; 6.5 mS at tt, 74 fF of gate, wide for gm/Id near weak inversion
-XI2  casp  inn   tail vss sky130_fd_pr__nfet_01v8_lvt w=115.2 l=0.15 nf=18 ad=16.704 as=18.56 pd=120.42 ps=133.8   ; same as XI1
-XIC1 foldn vbic  casn vss sky130_fd_pr__nfet_01v8_lvt w=38.4  l=0.3  nf=6  ad=5.568  as=7.424 pd=40.14  ps=53.52   ; about 165 uA, lifts the pair output resistance
+XT   tail  ibias vss  vss sky130_fd_pr__nfet_01v8     w=738   l=0.5  nf=123 ad=107.88 as=107.88 pd=779.96 ps=779.96   ; 61.5x XB0, 1.16 mA at tt from 20 uA, 0.16 V across it at ss_cold
+XI1  casn  inp   tail vss sky130_fd_pr__nfet_01v8_lvt w=134.4 l=0.15 nf=21 ad=20.416 as=20.416 pd=147.18 ps=147.18   ; 9.9 mS at tt from 23 uA, 87 fF of gate, wide for gm/Id near weak inversion
+XI2  casp  inn   tail vss sky130_fd_pr__nfet_01v8_lvt w=134.4 l=0.15 nf=21 ad=20.416 as=20.416 pd=147.18 ps=147.18   ; same as XI1
+XIC1 foldn vbic  casn vss sky130_fd_pr__nfet_01v8_lvt w=38.4  l=0.3  nf=6  ad=5.568  as=7.424 pd=40.14  ps=53.52   ; about 280 uA, lifts the pair output resistance
 XIC2 foldp vbic  casp vss sky130_fd_pr__nfet_01v8_lvt w=38.4  l=0.3  nf=6  ad=5.568  as=7.424 pd=40.14  ps=53.52   ; same as XIC1
 
 * The pair's current is largely supplied at its cascode nodes by a cascoded
 * copy of the PMOS sources, so the sources at the fold nodes carry less current
 * and keep their output resistance.
-XJ1  injn vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=207 l=1.05 nf=23 ad=31.32 as=31.32 pd=222.96 ps=222.96   ; 3.83x XB2, 230 uA, leaves 165 uA in XIC1 for its gm
-XJ2  injp vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=207 l=1.05 nf=23 ad=31.32 as=31.32 pd=222.96 ps=222.96   ; same as XJ1
-XJC1 casn vbpc injn vdd sky130_fd_pr__pfet_01v8 w=143 l=0.5  nf=13 ad=22.33 as=22.33 pd=158.06 ps=158.06   ; XPC1 density, so that XJ1 sees the vds of XP1
+XJ1  injn vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=270 l=1.05 nf=30 ad=39.15 as=41.76 pd=278.7  ps=297.28   ; 5x XB2, 300 uA, leaves 280 uA in XIC1 for its gm
+XJ2  injp vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=270 l=1.05 nf=30 ad=39.15 as=41.76 pd=278.7  ps=297.28   ; same as XJ1
+XJC1 casn vbpc injn vdd sky130_fd_pr__pfet_01v8 w=143 l=0.5  nf=13 ad=22.33 as=22.33 pd=158.06 ps=158.06   ; XPC1 size, holds XJ1 in saturation
 XJC2 casp vbpc injp vdd sky130_fd_pr__pfet_01v8 w=143 l=0.5  nf=13 ad=22.33 as=22.33 pd=158.06 ps=158.06   ; same as XJC1
 
 * ------------------------------------------------------------------------------
@@ -68,9 +68,9 @@ XJC2 casp vbpc injp vdd sky130_fd_pr__pfet_01v8 w=143 l=0.5  nf=13 ad=22.33 as=2
 * ------------------------------------------------------------------------------
 
 * PMOS sources and cascodes
-XP1  foldn vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=351 l=1.05 nf=39 ad=52.2  as=52.2  pd=371.6  ps=371.6   ; 6.5x XB2, 390 uA, l 1.05 for output resistance
-XP2  foldp vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=351 l=1.05 nf=39 ad=52.2  as=52.2  pd=371.6  ps=371.6   ; same as XP1
-XPC1 outn  vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=143 l=0.5  nf=13 ad=22.33 as=22.33 pd=158.06 ps=158.06   ; 230 uA at tt, 150 uA at ss_cold
+XP1  foldn vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=387 l=1.05 nf=43 ad=57.42 as=57.42 pd=408.76 ps=408.76   ; 7.2x XB2, 430 uA, l 1.05 for output resistance
+XP2  foldp vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=387 l=1.05 nf=43 ad=57.42 as=57.42 pd=408.76 ps=408.76   ; same as XP1
+XPC1 outn  vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=143 l=0.5  nf=13 ad=22.33 as=22.33 pd=158.06 ps=158.06   ; 180 uA at tt, 115 uA at ss_cold from 23 uA
 XPC2 outp  vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=143 l=0.5  nf=13 ad=22.33 as=22.33 pd=158.06 ps=158.06   ; same as XPC1
 
 * NMOS cascodes and sinks
