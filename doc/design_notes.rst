@@ -369,3 +369,30 @@ Solver tolerance and window length
    doc/simulation_cost.rst). The records therefore carry an effect that the
    fit does not model, and its cause is not found yet. The record lengths and
    the trim deck's tolerances were left as they are.
+
+1.9 V stage at ss_cold
+----------------------
+
+Runs of ``signoff sim signoff/cayef.toml settle``, ``loop``, ``ota_gain``,
+``bias``, ``standby`` and ``dc`` on the extracted array on 2026-12-20, and
+copies of the settle deck with the inner nodes saved.
+
+Load of the CV branch and pair current
+   At ss_cold the V stage settled as a main mode of about 1.5 ns plus a
+   slower part of about 2.8 ns, which together left 1973 ppm of a 512 mV
+   step. An AC closed-loop analysis of the V network read one pole at 110 MHz
+   at ss_cold and 148 MHz at tt, where the loop bench's crossover reads 138
+   MHz at both. Gating the CV branch off raised it to 202 MHz, a 1.3 times
+   larger tail to 158 MHz, and switches four times wider lowered it, so the
+   limit is OTA1's pair current against the load of CV, not the switches. The
+   slower part came with large steps while only the OTA's common-mode bias
+   nodes were still moving. The tail is 1.16 mA, the pair W 134.4, and OTA1
+   gets 23 uA of bias where OTA2 gets 20 uA (9.9 mS at tt, 9.0 mS at
+   ss_cold). V then reads 39, 211 and 36 ppm at tt, ss_cold and ff_hot, at
+   6.74 mW of active power.
+
+OTA2's autozero loop
+   Sizings with still more pair current met the V row at ss_cold (93 ppm) but
+   made OTA2's autozero loop ring in phase 2 with a period of about 4 ns at
+   tt, which reaches V through CV (379 ppm). The loop bench covers neither
+   autozero loop.
