@@ -31,39 +31,40 @@ XMRUN2P2 run2_b en     vdd    vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 nf=1
 * so the gap holds whatever the load on p1 and p2.
 XMSTART1N1 start1   p2     vss      vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; light load on the p2 line
 XMSTART1N2 start1   run1_b vss      vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; same as XMSTART1N1
-XMSTART1P1 start1_p run1_b vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; series pair, twice the nfet
-XMSTART1P2 start1   p2     start1_p vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; same as XMSTART1P1, p2 at the output because it switches last
+XMSTART1P1 start1_p run1_b vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; series pair, four times the nfet for a fast start edge
+XMSTART1P2 start1   p2     start1_p vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; same as XMSTART1P1, p2 at the output because it switches last
 XMSTART2N1 start2   p1     vss      vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; same as XMSTART1N1
 XMSTART2N2 start2   run2_b vss      vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; same as XMSTART1N1
-XMSTART2P1 start2_p run2_b vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; same as XMSTART1P1
-XMSTART2P2 start2   p1     start2_p vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; same as XMSTART1P2
+XMSTART2P1 start2_p run2_b vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; same as XMSTART1P1
+XMSTART2P2 start2   p1     start2_p vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; same as XMSTART1P2
 
 * early and late edges
-* The long-channel pull-downs of GAP, LEAD and DACS vary far less over the corners than
-* short-channel stages, because at l 1 to 2 the gain in mobility at -40 C offsets the
-* slow process and the low supply. Longer channels lose this and drift like short ones.
-* Past early_b the early and the late lines pass through the same number of stages,
-* so the LEAD delay sets the lead.
-XMGAP1N    gap1_b   start1   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    ; l 1.5, sets the gap at the start of a phase
+* The long-channel pull-downs of GAP, LEAD and DACS slow by about 1.4 times from ff_hot
+* to ss_cold against about 1.9 times for a short-channel stage, because at l 1 to 2 the
+* gain in mobility at -40 C offsets part of the slow process and the low supply. Every
+* short stage in the gap path therefore costs settling time at ss_cold, so those stages
+* are kept few and fast and the pull-downs carry the gap. Past early_b the early and
+* the late lines pass through the same number of stages, so the LEAD delay sets the lead.
+XMGAP1N    gap1_b   start1   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.1  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    ; l 1.1, 0.52 ns gap at ff_hot and ss_high_cold
 XMGAP1P    gap1_b   start1   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58    ; ends the phase without delay
 XMEARLY1N  early1   gap1_b   vss vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58    ; restores the slow edge of gap1_b
-XMEARLY1P  early1   gap1_b   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58    ; off in power-down
+XMEARLY1P  early1   gap1_b   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58    ; raises the trip point on the slow gap1_b ramp
 XMEARLYB1N early1_b early1   vss vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58    ; drives the lead and edge stages, about 90 fF
 XMEARLYB1P early1_b early1   vdd vdd sky130_fd_pr__pfet_01v8     w=6    l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58 ps=13.16   ; on in power-down, so standard vt
 XMEARLYD1N edge1    early1_b vss vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58    ; early edge, two AOI22, a NOR2 and a clock, about 140 fF
 XMEARLYD1P edge1    early1_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8    l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58 ps=17.16   ; off in power-down
 XMLEAD1N   late1    early1_b vss vss sky130_fd_pr__nfet_01v8     w=4    l=1.6  nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58    ; l 1.6, sets the lead of the early edge
-XMLEAD1P   late1    early1_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8    l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58 ps=17.16   ; starts the late phase without delay
-XMGAP2N    gap2_b   start2   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    ; same as XMGAP1N
+XMLEAD1P   late1    early1_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=16   l=0.15 nf=4 ad=2.32  as=3.48  pd=17.16 ps=25.74  ; starts the late phase without delay, p1 closes soon after rst1
+XMGAP2N    gap2_b   start2   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    ; l 1.25, longer than XMGAP1N because edge1 carries more load than edge2
 XMGAP2P    gap2_b   start2   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58    ; same as XMGAP1P
 XMEARLY2N  early2   gap2_b   vss vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58    ; same as XMEARLY1N
-XMEARLY2P  early2   gap2_b   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58    ; same as XMEARLY1P
+XMEARLY2P  early2   gap2_b   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58    ; same as XMEARLY1P
 XMEARLYB2N early2_b early2   vss vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58    ; same as XMEARLYB1N
 XMEARLYB2P early2_b early2   vdd vdd sky130_fd_pr__pfet_01v8     w=6    l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58 ps=13.16   ; same as XMEARLYB1P
 XMEARLYD2N edge2    early2_b vss vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58    ; same as XMEARLYD1N
-XMEARLYD2P edge2    early2_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8    l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58 ps=17.16   ; same as XMEARLYD1P
+XMEARLYD2P edge2    early2_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58    ; half of XMEARLYD1P, so rst2 closes with p2 and not ahead of it
 XMLEAD2N   late2    early2_b vss vss sky130_fd_pr__nfet_01v8     w=4    l=1.2  nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58    ; l 1.2, rst2 is lighter than rst1 and falls sooner
-XMLEAD2P   late2    early2_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8    l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58 ps=17.16   ; same as XMLEAD1P
+XMLEAD2P   late2    early2_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=16   l=0.15 nf=4 ad=2.32  as=3.48  pd=17.16 ps=25.74  ; same as XMLEAD1P
 
 * ==============================================================================
 * Bank select
@@ -128,7 +129,7 @@ XMP1TN p1       drive1_b vss vss sky130_fd_pr__nfet_01v8     w=9   l=0.15 nf=4  
 XMP1TP p1       drive1_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=36  l=0.15 nf=10 ad=5.22  as=6.264 pd=38.9  ps=46.68    ; hvt, sized for the 0.3 ns edge at ss_cold
 XMP2CN p2_b     late2    vss vss sky130_fd_pr__nfet_01v8     w=5   l=0.15 nf=2  ad=0.725 as=1.45  pd=5.58  ps=11.16    ; p2_b, 72 um of pfet gates and 101 fF of wire
 XMP2CP p2_b     late2    vdd vdd sky130_fd_pr__pfet_01v8     w=18  l=0.15 nf=6  ad=2.61  as=3.48  pd=19.74 ps=26.32    ; same as XMP1CP
-XMP2SN drive2_b late2    vss vss sky130_fd_pr__nfet_01v8     w=2.5 l=0.15 nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58     ; same as XMP1SN
+XMP2SN drive2_b late2    vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58     ; fanout 4, sized up to bring p2 in with rst2
 XMP2SP drive2_b late2    vdd vdd sky130_fd_pr__pfet_01v8     w=7   l=0.15 nf=2  ad=1.015 as=2.03  pd=7.58  ps=15.16    ; same as XMP1SP
 XMP2TN p2       drive2_b vss vss sky130_fd_pr__nfet_01v8     w=7   l=0.15 nf=2  ad=1.015 as=2.03  pd=7.58  ps=15.16    ; p2, 74 um of nfet gates and 107 fF of wire
 XMP2TP p2       drive2_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=28  l=0.15 nf=8  ad=4.06  as=5.075 pd=30.32 ps=37.9     ; same as XMP1TP
