@@ -396,3 +396,23 @@ OTA2's autozero loop
    made OTA2's autozero loop ring in phase 2 with a period of about 4 ns at
    tt, which reaches V through CV (379 ppm). The loop bench covers neither
    autozero loop.
+
+1.10 Phase timing at ss_cold
+----------------------------
+
+Non-overlap path
+   At ss_cold both phases lost active time in the clock generator's
+   non-overlap path. The gap was built from a long-channel pull-down and
+   five short-channel stages, which slow about 1.9 times from ff_hot to
+   ss_cold, so a gap of 0.52 ns at ff_hot grew to 0.86 ns and 1.03 ns at
+   ss_cold, and p2 closed 0.34 ns after rst2 because its late line was
+   heavily loaded behind a weak hvt pull-up. The start NORs and gap-detect
+   inverters are faster, the late-line pull-ups wider, the edge2 pull-up
+   weaker, and the gap pull-downs shorter (L 1.1 and 1.25). The clockgen bench
+   (``signoff sim signoff/cayef.toml clockgen`` and the crossed
+   configuration, 2026-12-20) reads gaps of 0.56 ns at tt, 0.76 ns to 0.78 ns
+   at ss_cold, 0.52 ns to 0.53 ns at ff_hot and 0.505 ns at ss_high_cold, and
+   each phase gains about 0.27 ns at ss_cold. The early-edge lead at
+   ss_high_cold is 0.249 ns, against 0.236 ns before and the plan's 0.3 ns.
+   A delay that does not slow with the corner, for example one set by a
+   current from the bias block, would need a new port.
