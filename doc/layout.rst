@@ -13,8 +13,8 @@ the MIM units, the transistors, the wires and the vias itself. The switch table
 at its top repeats the schematic's widths, lengths, finger counts and nets, and
 the script stops with an error when the table and the schematic disagree.
 
-The layout is 198.6 um wide and 172.8 um high (34,318 um2). Its wiring adds up
-to 2,678 fF in the extraction, against 7,891 fF for the first pass.
+The layout is 209.2 um wide and 172.8 um high (36,157 um2). Its wiring adds up
+to 2,719 fF in the extraction, against 7,891 fF for the first pass.
 
 1.1 Floorplan
 -------------
@@ -41,7 +41,7 @@ below from bottom to top.
        tracks
    * - Grids
      - Trim grid of 8 by 10 units of 2 um on the left, V grid of 24 by 4 units
-       of 30 fF and two dummy columns on the right, each inside a ring of
+       of 30 fF and four dummy columns on the right, each inside a ring of
        dummy units
    * - V landing
      - Tracks of the V grid's bottom plates, then the phases of the V row
@@ -80,11 +80,17 @@ at the column and row mirrored about the centre, so every branch but the DAC
 has its centroid at the centre of its grid on each side.
 
 The CE columns are the exception. They stand between two dummy columns, away
-from the s1n columns 7 and 18, and their order read from the right with p and
+from the s1n columns 7 and 20, and their order read from the right with p and
 n exchanged is the same order, so the p and n nets of each bank have mirrored
 neighbours. No such order has every net's centroid at the centre: those of
 tap and tbp lie half a pitch left of it and those of tan and tbn half a pitch
 right.
+
+A further dummy column stands wherever a bank A column would meet a bank B
+column. The top plate of the idle bank floats for a whole cycle, and with
+the banks side by side a p top faced an n top of the other bank on both
+sides of the block. No mirrored order of the eight CE columns balances those
+couplings against the same-side ones, so the banks are kept apart instead.
 
 .. list-table::
    :header-rows: 1
@@ -94,15 +100,15 @@ right.
      - Columns
      - Top plates
    * - V
-     - 0 to 7, 18 to 25
+     - 0 to 7, 20 to 27
      - s1p and s1n alternating (Cx, Cf1 and C2E; each column 2 C2E, 1 Cx and
        1 Cf1 unit)
    * - V
-     - 8, 17
+     - 8, 11, 16, 19
      - Dummy columns on vss
    * - V
-     - 9 to 16
-     - tap, tan, tbp, tbn, tbp, tbn, tap, tan (CE banks)
+     - 9, 10, 12 to 15, 17, 18
+     - tap, tan, then tbp, tbn, tbp, tbn, then tap, tan (CE banks)
    * - E
      - 0 to 23
      - s2p and s2n alternating, mirrored at the centre (CV, Cf2 and DAC); the
@@ -203,8 +209,9 @@ labelled on short metal2 stubs below their pairs.
 ==========
 
 The checks were run on 2026-12-20 with ``signoff run
-signoff/cayef_array.toml -v`` on the layout that ``make layout`` wrote. Their
-results are given below.
+signoff/cayef_array.toml -v`` on the layout that ``make layout`` wrote, with
+the dummy columns between the CE banks in place. Their results are given
+below.
 
 .. list-table::
    :header-rows: 1
@@ -217,9 +224,9 @@ results are given below.
    * - lvs
      - 380 devices and 66 ports match the schematic
    * - pex
-     - Capacitance only, 2,678 fF of wiring in all
+     - Capacitance only, 2,719 fF of wiring in all
    * - spec, b_caps and b_caps_drawn
-     - Met at every corner, 0.99848 to 1.0037
+     - Met at every corner, 0.99852 to 1.0038
 
 The bench ``benches/array_ratio.sp`` sets the array's switches as in each
 phase, drives a line pair differentially at 1 MHz and reads the current into
@@ -243,14 +250,14 @@ signoff/cayef_array.toml array_ratio --corner tt --schematic``.
      - 215.0
    * - 2 g1 - g2, bank A
      - 1.002
-     - 1.0024, 1.0016
      - 1.0025, 1.0017
-     - 1.0024, 1.0014
+     - 1.0025, 1.0018
+     - 1.0024, 1.0015
    * - 2 g1 - g2, bank B
      -
      - 1.0030, 1.0018
-     - 1.0030, 1.0018
-     - 1.0030, 1.0016
+     - 1.0030, 1.0019
+     - 1.0030, 1.0017
    * - GV
      - 1.000
      - 0.9963, 1.0020
@@ -258,9 +265,9 @@ signoff/cayef_array.toml array_ratio --corner tt --schematic``.
      - 0.9958, 1.0022
    * - b_caps
      - 1.002
-     - 0.9990, 1.0037
+     - 0.9990, 1.0038
      - 0.9994, 1.0037
-     - 0.9985, 1.0037
+     - 0.9985, 1.0038
 
 From tt, b moves by +0.04 % on the p side and by less than 0.01 % on the n
 side at ss_cold, and by -0.05 % and less than 0.01 % at ff_hot. Each unit carries about 1.56 fF of wiring between its own plates,
@@ -284,9 +291,9 @@ per-unit share of Cx or CV is counted so.
      - Beyond the units (fF)
      - Aim (fF)
    * - s1p, s1n
-     - 121.3, 120.9
+     - 122.6, 122.1
      - 50.2, 50.2
-     - 71.1, 70.7
+     - 72.4, 71.9
      - 80
    * - s2p, s2n
      - 94.0, 94.7
@@ -294,9 +301,9 @@ per-unit share of Cx or CV is counted so.
      - 59.0, 59.6
      - 60
    * - vop, von
-     - 108.9, 113.7
+     - 112.3, 117.0
      - 12.4, 12.4
-     - 96.5, 101.3
+     - 99.9, 104.6
      - 120
    * - eop, eon
      - 136.9, 150.8
@@ -304,9 +311,9 @@ per-unit share of Cx or CV is counted so.
      - 124.9, 138.7
      - 150
    * - p1, p1_b
-     - 119.1, 113.1
+     - 120.3, 113.9
      -
-     - 119.1, 113.1
+     - 120.3, 113.9
      - 100
    * - p2, p2_b
      - 103.9, 95.4
@@ -325,14 +332,14 @@ s1p or s1n at all.
    * - Node
      - Couplings (fF)
    * - s1p
-     - vss 48.2, s1n 16.4, ftp 1.40, b2en 0.65, tap 0.46, tbp 0.46, vdd 0.39,
+     - vss 49.5, s1n 16.4, ftp 1.40, b2en 0.65, tap 0.47, tbp 0.46, vdd 0.39,
        sbt 0.34, sat 0.34, von 0.33, rst1 0.28, sbt_b 0.28, sat_b 0.28,
-       ftn 0.27, bxn 0.27, rst1_b 0.25, tbn 0.22, tan 0.20, bt3p 0.03,
+       ftn 0.27, bxn 0.27, rst1_b 0.25, tbn 0.22, tan 0.21, bt3p 0.03,
        bfp 0.01
    * - s1n
-     - vss 47.8, s1p 16.4, ftn 1.71, b2ep 0.65, tan 0.45, tbn 0.45, vdd 0.39,
+     - vss 49.1, s1p 16.4, ftn 1.71, b2ep 0.65, tan 0.46, tbn 0.45, vdd 0.39,
        sbt 0.35, sat 0.35, vop 0.32, rst1 0.28, sbt_b 0.28, sat_b 0.28,
-       bxp 0.27, rst1_b 0.25, tbp 0.20, tap 0.19, ftp 0.05, bfn 0.01,
+       bxp 0.27, rst1_b 0.25, tap 0.21, tbp 0.20, ftp 0.05, bfn 0.01,
        bt3n 0.01
    * - s2p
      - vss 41.5, s2n 16.1, eon 0.27, rst2 0.25, bvn 0.22, rst2_b 0.20,
@@ -355,35 +362,35 @@ against the n net's coupling to the matching n-side net.
      - bap, ban
      - bbp, bbn
    * - vss
-     - 17.13, 17.20
-     - 11.07, 11.09
-     - 23.72, 23.72
-     - 17.48, 17.57
+     - 20.86, 20.77
+     - 12.54, 12.41
+     - 26.40, 26.40
+     - 19.02, 19.11
    * - vdd
-     - 0.28, 0.28
-     - 0.17, 0.17
+     - 0.23, 0.23
+     - 0.18, 0.18
      - 0.63, 0.37
      - 0.63, 0.37
    * - Own s1 (s1p, s1n)
-     - 0.46, 0.45
+     - 0.47, 0.46
      - 0.46, 0.45
      - 0, 0
      - 0, 0
    * - Other s1 (s1n, s1p)
-     - 0.19, 0.20
-     - 0.20, 0.22
+     - 0.21, 0.21
+     - 0.20, 0.23
      - 0, 0
      - 0, 0
    * - Own V line (vop, von)
      - 0, 0
      - 0, 0
+     - 0.15, 0.15
      - 0.14, 0.15
-     - 0.14, 0.14
    * - Other V line (von, vop)
      - 0, 0
      - 0, 0
+     - 0.15, 0.15
      - 0.15, 0.14
-     - 0.14, 0.14
    * - Own E line (eop, eon)
      - 0, 0
      - 0, 0
@@ -397,7 +404,7 @@ against the n net's coupling to the matching n-side net.
    * - b2ep and b2en, bxp and bxn
      - 0, 0
      - 0, 0
-     - 0.12 to 0.14 each
+     - 0.12 to 0.15 each
      - 0.12 each
    * - Same-side top of the other bank
      - 0.20, 0.12
@@ -405,29 +412,101 @@ against the n net's coupling to the matching n-side net.
      - 0, 0
      - 0, 0
    * - Other-side top of the other bank
-     - 1.51, 1.43
-     - 1.43, 1.51
-     - 0.04, 0.13
-     - 0.04, 0.13
+     - 0.18, 0.10
+     - 0.10, 0.18
+     - 0, 0
+     - 0, 0
    * - Same-side bottom of the other bank
      - 0, 0
      - 0, 0
      - 0.39, 0.33
      - 0.39, 0.33
    * - Other-side bottom of the other bank
-     - 0.13, 0.04
-     - 0.13, 0.04
-     - 1.73, 1.74
-     - 1.74, 1.73
+     - 0, 0
+     - 0, 0
+     - 0.25, 0.24
+     - 0.24, 0.25
+   * - All capacitance
+     - 39.44, 39.34
+     - 32.22, 32.19
+     - 48.47, 48.05
+     - 42.68, 42.40
 
-Before this arrangement the CE columns 8 and 15 (tap) stood next to the s1n
+Without the dummy columns between the banks, the layout was 198.6 um wide
+and its extraction gave 1.51 fF between tap and tbn and 1.43 fF between tan
+and tbp, against 0.20 and 0.12 fF between tap and tbp and between tan and
+tbn. The bottom plates had 1.73 fF between bap and bbn and 1.74 fF between
+ban and bbp. The bank nets had 17.13 and 17.20 fF (tap, tan), 11.07 and
+11.09 fF (tbp, tbn), 23.72 fF (bap, ban) and 17.48 and 17.57 fF (bbp, bbn)
+to vss. In sum the crossed couplings of the tops exceeded the same-side ones
+by 2.64 fF, and with the dummy columns they fall 0.04 fF short of them.
+
+In an earlier arrangement the CE columns 8 and 15 (tap) stood next to the s1n
 columns, with 2.37 fF between tap and s1n and 0.17 fF between tan and s1p,
 and the bank nets' capacitance to vss was 23.43 and 18.08 fF (tap, tan),
 18.95 and 17.33 fF (tbp, tbn), 28.22 and 25.28 fF (bap, ban) and 27.49 and
 28.36 fF (bbp, bbn); bap had 1.53 fF to b2en, 1.21 fF to von and 0.66 fF to
 bxn, against 0.12 to 0.14 fF for ban on the p side.
 
-``make layout`` took 1.1 s of CPU time and the sign-off run above 20.3 s, on
+The trim search ``signoff sim signoff/cayef.toml trim --corner tt --samples
+0`` was run on 2026-12-20 on this layout and on a copy of the project with
+the banks side by side. Both runs refused the record of code 1000 because
+its E residual exceeds the fit's limit of 0.1 mV rms, so neither printed b.
+Each record was then fitted by the project's ``cayef::bgain::fit`` with its
+limits raised, once as it is and once with E(n-3) added to the V fit
+(scratch scripts, not committed). The results are given below for the
+window of code 1000 and that of code 1100.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Side by side, 1000
+     - Side by side, 1100
+     - Dummy columns, 1000
+     - Dummy columns, 1100
+   * - E residual (mV rms)
+     - 0.278
+     - 0.256
+     - 0.242
+     - 0.303
+   * - V residual (mV rms)
+     - 0.155
+     - 0.093
+     - 0.077
+     - 0.057
+   * - b
+     - 1.0071
+     - 1.0121
+     - 1.0089
+     - 1.0143
+   * - Standard error of b
+     - 3.4e-3
+     - 3.4e-3
+     - 2.5e-3
+     - 2.5e-3
+   * - g2, banks A and B
+     - 0.9914, 0.9933
+     - 0.9895, 0.9921
+     - 0.9940, 0.9955
+     - 0.9935, 0.9952
+   * - dV (mV)
+     - -0.017
+     - -0.026
+     - -0.023
+     - -0.049
+   * - E(n-3) in the V fit
+     - -2.4e-3
+     - -1.1e-3
+     - 0.1e-3
+     - 0.9e-3
+
+The dummy columns lower the V residual by 40 to 50 % and take the E(n-3)
+term of the first window from -2.4e-3 to 0.1e-3. The second window holds 13
+cycles for eight unknowns, so its E(n-3) term is poorly determined.
+
+``make layout`` took 1.1 s of CPU time and the sign-off run above 23.0 s, on
 the machine where the figures were made.
 
 3. Open points
@@ -445,13 +524,18 @@ taps and gate pads, so the p bottom-plate net of each bank has 0.26 fF more to
 vdd than the n net, and the two nets differ by about 0.2 fF to the short's
 gate nets. Within a bank, tan has 0.26 fF to bap and tap 0.08 fF to ban,
 because the unit's strap lies on its left; the nets of a holding bank move
-together, so this carries no charge while it holds. The CE arrangement was
-not simulated in the loop.
+together, so this carries no charge while it holds. For the same reason the
+dummy columns do not face the p and n tops alike, and tap has 0.09 fF and
+tbp 0.13 fF more to vss than tan and tbn.
+
+The trim search refuses its records on the E residual, 0.24 to 0.30 mV rms,
+with or without the dummy columns, so b of the drawn array in the loop is
+not known yet. The cause of the E residual is not found.
 
 The C2E switches M2EP and M2EN lie right of the CE bank switches, so the p1
 and p1_b tracks of the V landing run across the CE columns to them. The phase
 tracks of the trim rows run the length of the wider rows of bits 1 to 3. p1
-and p1_b carry 19.1 and 13.1 fF beyond their aim of 100 fF, and p2 carries
+and p1_b carry 20.3 and 13.9 fF beyond their aim of 100 fF, and p2 carries
 3.9 fF beyond it. The wider trim switches also add 22 um of nfet gate to p1
 and 11 um to p2, and as much pfet gate to p1_b and p2_b, which is not wiring
 and is not in these figures.

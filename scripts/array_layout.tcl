@@ -199,6 +199,9 @@ set quiet_cover    0.4
 # mirror image with p and n exchanged, so the p and n nets of each bank have
 # mirrored neighbours. This leaves the centroids of tap and tbp half a pitch
 # left of the centre and those of tan and tbn half a pitch right of it.
+# Two more dummy columns part bank A from bank B. An idle bank's top plate
+# floats for a whole cycle, and a p top facing an n top of the other bank
+# would carry its charge into the next sample.
 
 # V stage, tops leave downward and lanes upward
 set v_columns {
@@ -213,10 +216,12 @@ set v_columns {
     vss {-    -    -    -}
     tap {bap  bap  bap  bap}
     tan {ban  ban  ban  ban}
+    vss {-    -    -    -}
     tbp {bbp  bbp  bbp  bbp}
     tbn {bbn  bbn  bbn  bbn}
     tbp {bbp  bbp  bbp  bbp}
     tbn {bbn  bbn  bbn  bbn}
+    vss {-    -    -    -}
     tap {bap  bap  bap  bap}
     tan {ban  ban  ban  ban}
     vss {-    -    -    -}
@@ -313,13 +318,13 @@ set matched_tracks {
 
 # spines: vertical metal4 that tie every vss and vdd track of a side
 set spine_left   {vss -46.2 vdd -45.4}
-set spine_right  {vss 151.0 vdd 151.8}
+set spine_right  {vss 161.64 vdd 162.44}
 
 # risers between the trunk and the outer switch rows: V lines on the right of
 # the V grid, E lines on the right of the E grid, and the E lines and phases
 # of the trim switches between the trim and V columns
 set riser_x {
-    vop 147.2 von 148.0 eop 138.2 eon 139.0
+    vop 157.84 von 158.64 eop 138.2 eon 139.0
     eop_trim -8.7 eon_trim -7.7 p1 -6.7 p1_b -5.7 p2 -4.7 p2_b -3.7
 }
 
@@ -1052,9 +1057,9 @@ box values 0 0 0 0
 set row1 {
     -13.2
     {MFRP1/MFRP2 s1p} {MFRN1/MFRN2 s1n}
-    49.94
+    55.26
     {MATP1/MATP2 s1p} {MBTP1/MBTP2 s1p} {MBTN1/MBTN2 s1n} {MATN1/MATN2 s1n}
-    25.0
+    30.32
     {MR1N1/MR1N2 s1n} {MR1P1/MR1P2 s1p}
 }
 # the summing-node buses start below the pads of the metal5 hops
@@ -1083,7 +1088,7 @@ set y [region vland 35.0 1 right {
 # a bank the same capacitance to vss; the p net keeps 0.26 fF more to vdd.
 set vrow {
     {M2ES1/M2ES2 b2ep down} {MXS1/MXS2 bxp down} {MXIP1/MXIP2 inp} {MXIN1/MXIN2 inn}
-    5.64
+    10.96
     {MASP1/MASP2 eop} {MBSP1/MBSP2 eop} {MBDS1/MBDS2 bbn down}
     {MADS1/MADS2 ban down} {MBSN1/MBSN2 eon} {MASN1/MASN2 eon}
     {M2EP1/M2EP2 eon} {M2EN1/M2EN2 eop}
