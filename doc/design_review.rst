@@ -184,6 +184,23 @@ severity, the fix, and the test or run that covers it. A row whose cover is
      - ``bgain-banks-1`` and ``bgain-banks-2`` in ``tests/bgain.test``, the
        planted bug ``no_bank_term``, and the ``b_trimmed`` row.
 
+   * - 18
+     - On the nominal sample the V residual of the trim records grew with the
+       window (about 0.07 mV over 18 cycles, 0.11 to 0.17 mV over 50) and b
+       moved by 0.1 % to 0.4 % between windows. Refits of the records with
+       added terms found a one-cycle memory of about -2.6e-3 of Y(n-1), and
+       40-cycle tt transients on copies of the trim deck with groups of the
+       extraction's coupling capacitors removed traced it to the top plates of
+       the two CE banks, where bank A's p top faced bank B's n top (tap-tbn
+       1.51 fF, tan-tbp 1.43 fF, against 0.20 and 0.12 fF uncrossed). The
+       idle bank's floating top carried that coupling into the next dump.
+     - high
+     - A grounded dummy column stands at each place where bank A meets bank B
+       (tap tan vss tbp tbn tbp tbn vss tap tan). The crossed couplings read
+       0.18 and 0.10 fF, and the memory term of a refit fell from -2.4e-3 to
+       +0.1e-3.
+     - ``signoff run signoff/cayef_array.toml`` (couplings), the V residual
+       of the ``b_trimmed`` records.
 
 2. Review of the changed b fit
 ==============================
