@@ -125,3 +125,12 @@ clock generator leaves its design window of 0.25 ns to 0.45 ns at
 ff_low_hot (0.48 ns) and at ss_high_cold (0.24 ns). Both leads keep the top
 plates open before the bottom plates, which is what bottom-plate sampling
 needs, so no change was made. Every other figure holds at all four crossings.
+
+Later design changes were run again at the crossings where they bear on a
+finding. With the OTA of 1.16 mA tail, ``signoff sim
+signoff/crossed/cayef_crossed.toml ota_gain --corner ff_low_hot``
+(2026-12-20) read A0 of 77.2 dB at the common mode and 54.8 dB at the swing
+ends (margin -106 mV), so the finding stands. With the clock generator of
+section 1.10 of the design notes the clockgen bench read early-edge leads of
+0.438 ns at ff_low_hot and 0.249 ns at ss_high_cold, and gaps of 0.52 ns or
+more at both.
