@@ -132,5 +132,5 @@ signoff/crossed/cayef_crossed.toml ota_gain --corner ff_low_hot``
 (2026-12-20) read A0 of 77.2 dB at the common mode and 54.8 dB at the swing
 ends (margin -106 mV), so the finding stands. With the clock generator of
 section 1.10 of the design notes the clockgen bench read early-edge leads of
-0.438 ns at ff_low_hot and 0.249 ns at ss_high_cold, and gaps of 0.52 ns or
+0.438 ns at ff_low_hot and 0.249 ns at ss_high_cold, and gaps of 0.505 ns or
 more at both.
