@@ -18,7 +18,7 @@ Ven    en      0       {vdd}
 Xbias  en      ib1     ib2     vdd     0       cayef_bias
 
 * the second bias output into a diode like the OTA's
-XL2    ib2     ib2     0       0       sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XL2    ib2     ib2     0       0       sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 
 Vcm    vcm_src 0       0.9
 Rcm    vcm_src vcm     50

@@ -19,8 +19,8 @@ XP2  nbias pgate vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 
 * Outputs
 * ------------------------------------------------------------------------------
 
-XP3  ib1   pgate vdd   vdd sky130_fd_pr__pfet_01v8 w=23 l=1 nf=4 ad=3.335 as=5.003 pd=24.16 ps=36.24   ; 2.3x XP1, 23 uA, so that OTA1 settles in time at ss_cold
-XP4  ib2   pgate vdd   vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=22.3 ps=33.5   ; 2x XP1, 20 uA into the OTA2 diode
+XP3  ib1   pgate vdd   vdd sky130_fd_pr__pfet_01v8 w=69 l=1 nf=12 ad=10.005 as=11.673 pd=72.48 ps=84.56   ; 6.9x XP1, 69 uA, so that OTA1 settles in time at ss_cold
+XP4  ib2   pgate vdd   vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06   ; 6x XP1, 60 uA into the OTA2 diode
 
 * ------------------------------------------------------------------------------
 * Enable

@@ -9,9 +9,9 @@
 * ------------------------------------------------------------------------------
 
 * reference diode and NMOS copies
-XB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16   ; 20 uA diode, 6 um fingers like the tail
-XB1 vbp   ibias vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32   ; 3x XB0, 60 uA so that vbp slews in time at start
-XB5 vbpc  ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74   ; 2x XB0, 40 uA into the PMOS cascode diode
+XB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32   ; 60 uA, so that the tail gate recovers from kicks within a phase
+XB1 vbp   ibias vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32   ; XB0 size, 60 uA so that vbp slews in time at start
+XB5 vbpc  ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74   ; 2/3 of XB0, 40 uA into the PMOS cascode diode
 
 * PMOS reference, a replica of one source and its cascode at 60 uA
 XB2 pmid vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=54   l=1.05 nf=6 ad=7.83  as=10.44 pd=55.74 ps=74.32   ; XP1 / 7.2, same current density
@@ -49,8 +49,8 @@ XD7 cmfb  sense vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.5 nf=1 ad=0.29   as=0
 * Input pair and tail
 * ------------------------------------------------------------------------------
 
-XT   tail  ibias vss  vss sky130_fd_pr__nfet_01v8     w=738   l=0.5  nf=123 ad=107.88 as=107.88 pd=779.96 ps=779.96   ; 61.5x XB0, 1.16 mA at tt from 20 uA, 0.16 V across it at ss_cold
-XI1  casn  inp   tail vss sky130_fd_pr__nfet_01v8_lvt w=134.4 l=0.15 nf=21 ad=20.416 as=20.416 pd=147.18 ps=147.18   ; 9.9 mS at tt from 23 uA, 87 fF of gate, wide for gm/Id near weak inversion
+XT   tail  ibias vss  vss sky130_fd_pr__nfet_01v8     w=738   l=0.5  nf=123 ad=107.88 as=107.88 pd=779.96 ps=779.96   ; 20.5x XB0, 1.16 mA at tt from 60 uA, 0.16 V across it at ss_cold
+XI1  casn  inp   tail vss sky130_fd_pr__nfet_01v8_lvt w=134.4 l=0.15 nf=21 ad=20.416 as=20.416 pd=147.18 ps=147.18   ; 9.9 mS at tt from 69 uA, 87 fF of gate, wide for gm/Id near weak inversion
 XI2  casp  inn   tail vss sky130_fd_pr__nfet_01v8_lvt w=134.4 l=0.15 nf=21 ad=20.416 as=20.416 pd=147.18 ps=147.18   ; same as XI1
 XIC1 foldn vbic  casn vss sky130_fd_pr__nfet_01v8_lvt w=38.4  l=0.3  nf=6  ad=5.568  as=7.424 pd=40.14  ps=53.52   ; about 280 uA, lifts the pair output resistance
 XIC2 foldp vbic  casp vss sky130_fd_pr__nfet_01v8_lvt w=38.4  l=0.3  nf=6  ad=5.568  as=7.424 pd=40.14  ps=53.52   ; same as XIC1
@@ -70,7 +70,7 @@ XJC2 casp vbpc injp vdd sky130_fd_pr__pfet_01v8 w=143 l=0.5  nf=13 ad=22.33 as=2
 * PMOS sources and cascodes
 XP1  foldn vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=387 l=1.05 nf=43 ad=57.42 as=57.42 pd=408.76 ps=408.76   ; 7.2x XB2, 430 uA, l 1.05 for output resistance
 XP2  foldp vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=387 l=1.05 nf=43 ad=57.42 as=57.42 pd=408.76 ps=408.76   ; same as XP1
-XPC1 outn  vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=143 l=0.5  nf=13 ad=22.33 as=22.33 pd=158.06 ps=158.06   ; 180 uA at tt, 115 uA at ss_cold from 23 uA
+XPC1 outn  vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=143 l=0.5  nf=13 ad=22.33 as=22.33 pd=158.06 ps=158.06   ; 180 uA at tt, 115 uA at ss_cold from 69 uA
 XPC2 outp  vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=143 l=0.5  nf=13 ad=22.33 as=22.33 pd=158.06 ps=158.06   ; same as XPC1
 
 * NMOS cascodes and sinks
@@ -128,7 +128,7 @@ XA2 cmsense outn    cmtail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8    nf=1 ad
 XA3 cmout   vcm     cmtail vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8    nf=2 ad=0.1218 as=0.2436 pd=1.42  ps=2.84   ; XA1 + XA2 as two fingers, compares with vcm
 XA4 cmsense cmsense vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   ; l 4, little offset from the drain voltages
 XA5 cmout   cmsense vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   ; same as XA4
-XA6 cmen    ibias   vss    vss sky130_fd_pr__nfet_01v8     w=6    l=0.5  nf=1 ad=1.74   as=1.74   pd=12.58 ps=12.58   ; XB0 / 2, about 4 uA under the long pair
+XA6 cmen    ibias   vss    vss sky130_fd_pr__nfet_01v8     w=6    l=0.5  nf=1 ad=1.74   as=1.74   pd=12.58 ps=12.58   ; XB0 / 6, about 4 uA under the long pair
 XA7 cmtail  shr     cmen   vss sky130_fd_pr__nfet_01v8     w=2    l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   ; no current while shr is low
 XA8 cmfb    shr     cmout  vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   ; lvt, about 0.8 V passes at ss_cold
 XA9 cmfb    shr_b   cmout  vdd sky130_fd_pr__pfet_01v8     w=0.5  l=0.35 nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   ; completes the gate at ff_hot
