@@ -416,3 +416,33 @@ Non-overlap path
    ss_high_cold is 0.249 ns, against 0.236 ns before and the plan's 0.3 ns.
    A delay that does not slow with the corner, for example one set by a
    current from the bias block, would need a new port.
+
+1.11 E stage on the extracted array
+-----------------------------------
+
+Common-mode kick on the tail gate
+   On the extracted array the E stage's slow tail was mostly common mode.
+   When phase 1 starts, the E summing nodes' common mode jumps by 24 mV to
+   35 mV, and XT's gate-drain capacitance passes it to the tail gate, which
+   was fed from a 20 uA diode with about 4 pF of gate and recovered with
+   about 12 ns, taking vbp and vbpc along. The E stage's common-mode loop
+   crosses at only 13 MHz to 14 MHz, so the output common mode drifted, and
+   the PMOS and NMOS DAC reference switches turned that drift into a
+   differential error. The OTA's reference diode now runs at 60 uA (69 uA for
+   OTA1), three times the current with every copy's current unchanged. In
+   ``signoff sim signoff/cayef.toml settle`` runs on 2026-12-20 (before the
+   clock generator of section 1.10) E then read 41, 199 and 72 ppm at tt,
+   ss_cold and ff_hot, and V 19, 230 and 17 ppm, at 6.91 mW of active power
+   at tt (``dc --at xdc=-0.09``).
+
+E stage at ss_cold
+   At ss_cold the DAC bottom plates reach their levels only 5.5 ns to 6 ns
+   into phase 1, after the late comparator decision and the delayed DAC edge,
+   and E then settles as one exponential of about 1.8 ns, without slewing or
+   ringing. A copy with 25 % more OTA2 current read 109 ppm, which would cost
+   about 0.5 mW, more than the power limit leaves.
+
+BSIM error in hand runs at ss_cold
+   Hand runs of copies of the ss_cold settle deck stopped on a BSIM fatal
+   error on XD2 (W 0.42, L 20, "Pclm not positive"), which the runs made
+   through signoff do not meet. The cause was not found.
