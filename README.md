@@ -71,59 +71,51 @@ The modulator's benches simulate the drawn array as extracted by Magic
 (capacitance only) with every other block from its schematic, in ngspice with
 the kit's models. The figures below come from `signoff sim
 signoff/cayef.toml BENCH --corner C` runs made on 2026-12-20 on the circuits
-of commit 19eb891 (the same circuits as commit 27bdf28, which the last
-clean-clone run used), unless
-a row names another run.
+of commit a5d3d3e, unless a row names another run.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| dc_typical, DC error of the 64-output mean | 0.5 % FS | 0.142 | | | met |
-| dc, DC error at every corner | 0.5 % FS | 0.142 | 1.870 | 0.083 | open, ss_cold |
-| active_power at xdc -0.09 | 7 mW | 5.18 | (3.22) | (7.85) | met (tt is judged) |
-| wake_ready, ready after pd release | 2000 ns | 850.2 | 750.5 | 850.1 | met, and the 1000 ns stretch |
-| wake_dc, first 64 outputs after ready | 0.5 % FS | 0.121 | 0.133 | 0.109 | met |
-| wake_deviation (project), largest output distance after ready | 2 LSB | 0.633 | 3.633 | 1.367 | open, ss_cold |
-| settle_v_stage (project), V error at the sampling instant | 120 ppm | 196 | | | open |
-| settle_e_stage (project), E error at the sampling instant | 120 ppm | 1940 | | | open |
+| dc_typical, DC error of the 64-output mean | 0.5 % FS | 0.260 | | | met |
+| dc, DC error at every corner | 0.5 % FS | 0.260 | 0.175 | 0.178 | met |
+| active_power at xdc -0.09 | 7 mW | 6.92 | (4.31) | (10.57) | met (tt is judged) |
+| wake_ready, ready after pd release | 2000 ns | 850.2 | 850.5 | 850.1 | met, and the 1000 ns stretch |
+| wake_dc, first 64 outputs after ready | 0.5 % FS | 0.156 | 0.109 | 0.097 | met |
+| wake_deviation (project), largest output distance after ready | 2 LSB | 1.367 | 1.367 | 1.367 | met |
+| settle_v_stage (project), V error at the sampling instant | 120 ppm | 41 | 190 | 4 | open, ss_cold |
+| settle_e_stage (project), E error at the sampling instant | 120 ppm | 28 | 179 | 55 | open, ss_cold |
+| ota_a0, OTA gain at the common mode | 70 dB | 82.8 | 83.2 | 81.2 | met |
+| ota_a0_swing, OTA gain at the swing ends | 70 dB | 80.9 | 80.5 | 78.9 | met |
+| pm_v_stage and pm_e_stage | 60 deg | 82.2, 85.4 | 93.8, 97.5 | 80.4, 84.2 | met |
+| cm_pm_v_stage and cm_pm_e_stage | 60 deg | 102.1, 103.8 | 101.1, 106.4 | 102.0, 103.9 | met |
+| bias_startup | 500 ns | 166 | 179 | 149 | met |
+| standby_current (ff_hot) | 5 uA | | | 0.104 | met |
 | b_trimmed, 8 mismatch samples | 0.995 to 1.005 | refused fit | | | open |
 
 The dc levels at the three corners read as follows.
 
 | xdc (V) | -0.27 | -0.09 | 0.04 | 0.25 |
 |---|---|---|---|---|
-| Error (% FS), tt | 0.038 | 0.019 | 0.076 | 0.142 |
-| Error (% FS), ss_cold | 1.087 | 0.599 | 0.028 | 1.870 |
-| Error (% FS), ff_hot | 0.021 | 0.043 | 0.052 | 0.083 |
+| Error (% FS), tt | 0.156 | 0.052 | 0.123 | 0.260 |
+| Error (% FS), ss_cold | 0.175 | 0.114 | 0.099 | 0.095 |
+| Error (% FS), ff_hot | 0.073 | 0.019 | 0.135 | 0.178 |
 
-b is not yet signed off. On the extracted array the tt search of `signoff
-sim signoff/cayef.toml trim --corner tt --samples 0` fits (b 0.9966 at code
-1000 and 1.0046 at code 1100, V residuals 0.099 and 0.077 mV rms) and chooses
-code 1010, but the corner record at that code reads a V residual of 0.114 mV
-rms against the fit's 0.1 mV limit, so no b_trimmed is printed. With the 8
-mismatch samples of the clean-clone run of commit 27bdf28 the tt search
-records read V residuals of 0.13 to 1.74 mV rms, so mismatch makes it worse. At ss_cold the
-stages do not settle (see below), which is also why dc and wake_deviation miss
-there.
-
-The OTA's own benches were run by the OTA's designers on the schematic array
-with its former wire estimate, on 2026-12-20, as listed in the following
-table.
-
-| Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| ota_gain: A0 at the common mode and at the swing ends (dB) | 76.7, 75.2 | 76.5, 74.5 | 75.6, 73.7 |
-| ota_gain: gm (mS), gate of one input device (fF) | 5.41, 49.7 | 4.92, 50.9 | 5.79, 49.1 |
-| loop: phase margins, V and E stage (deg) | 84.8, 86.2 | 93.5, 95.9 | 82.7, 84.3 |
-| loop: CMFB phase margins, V and E stage (deg) | 97.6, 94.4 | 91.4, 96.7 | 98.1, 93.6 |
-| bias: start-up to 2 % (ns) | 122 | 136 | 111 |
-| settle on the schematic: V and E error (ppm) | 10 to 25, 82 to 127 | 1951 to 2373, 2147 to 4949 | 48, 68 |
+b is not yet signed off. The fit (tcl/bgain.tcl) now carries an alternating
+offset and one g2 for each of the two CE banks, and refuses b whose standard
+error exceeds 0.1 % (doc/design_review.rst, section 2). On the nominal sample
+at tt (`signoff sim signoff/cayef.toml trim --corner tt --samples 0`) it
+refuses the search record: the V residual is 0.075 mV rms, but the E residual
+is 0.198 mV against 0.1 mV, because the E stage keeps a memory of its previous
+cycle that the fit does not model, and the standard error of b is 0.17 %. On
+an earlier design of the same day (commit 3e06f94, before the OTA was given
+more current, with a fit that had the alternating offset only) the same bench
+fitted and read b of 0.9987 at code 1000 and 1.0003 at the chosen code 1001.
+At ss_cold both stages still miss the settling rows.
 
 The drawn array (`signoff run signoff/cayef_array.toml`, 2026-12-20) is DRC
 clean in KLayout and Magic, matches its schematic (380 devices, 66 ports),
-measures 198.6 um x 172.8 um with 2.6 pF of wiring, and its b from the
+measures 209.2 um x 172.8 um with 2.7 pF of wiring, and its b from the
 extracted capacitances (b_caps) reads 0.9985 to 1.0038 over the corners
-against 0.99 to 1.01. Its planted layout fault is caught by LVS. The
-standby current with the clock running at its pin was 0.071 uA at ff_hot.
+against 0.99 to 1.01. Its planted layout fault is caught by LVS.
 
 The block benches at the crossed corners are in doc/crossed_corners.rst. No
 thermal noise figure is given yet: the .noise estimate belongs to the model,
