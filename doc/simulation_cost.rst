@@ -331,3 +331,32 @@ minutes, against the 200 CPU minutes that a 2-core CI machine allows within
 its 120 minutes. Once it fits, the corner records raise this to about 288 CPU
 minutes. The search at tt is the same transient at every corner of a sample,
 so two thirds of its 99 minutes repeat work that is already done.
+
+4. Measured CI run
+==================
+
+The clean-clone run of commit 4e28344 (``bash .ci/run`` with CI=true and an
+empty HOME on a fresh clone, with a read-only copy of the shared folder beside
+it, 8 cores, 2026-12-20) was timed with ``/usr/bin/time``. Its figures are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Wall time
+     - 35 min 5 s
+   * - CPU time (user and system, .ci/run and every process it waited for)
+     - 15,051 s, about 251 min
+   * - Spec stage of ``signoff run signoff/cayef.toml``
+     - 1,998 s of wall time
+   * - Trim bench
+     - all 24 runs ended at the tt search, which the fit refused
+
+The run is over the 200 CPU minutes that a 2-core CI machine allows, by about
+a quarter, while the trim bench still stops at its search. Its circuits carry
+about 55 % more OTA current than those of section 1, which raised r. Once the
+search fits, the corner records come on top. The search at tt repeats at
+every corner of a sample, and cutting that repeat is the largest saving in
+reach.

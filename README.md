@@ -109,7 +109,12 @@ cycle that the fit does not model, and the standard error of b is 0.17 %. On
 an earlier design of the same day (commit 3e06f94, before the OTA was given
 more current, with a fit that had the alternating offset only) the same bench
 fitted and read b of 0.9987 at code 1000 and 1.0003 at the chosen code 1001.
-At ss_cold both stages still miss the settling rows.
+In the clean-clone CI run of commit 4e28344 the 8 mismatch samples read V
+residuals of 0.057 to 0.093 mV, so the bank terms and the separated CE banks
+took the V fit under its limit, but E residuals of 0.17 to 0.45 mV refused
+seven of them and the standard error of b (0.105 %) the eighth. At ss_cold
+both stages still miss the settling rows. That run took 35 minutes on 8 cores
+and about 251 CPU minutes (doc/simulation_cost.rst).
 
 The drawn array (`signoff run signoff/cayef_array.toml`, 2026-12-20) is DRC
 clean in KLayout and Magic, matches its schematic (380 devices, 66 ports),
