@@ -355,8 +355,9 @@ given in the following table.
      - all 24 runs ended at the tt search, which the fit refused
 
 The run is over the 200 CPU minutes that a 2-core CI machine allows, by about
-a quarter, while the trim bench still stops at its search. Its circuits carry
-about 55 % more OTA current than those of section 1, which raised r. Once the
+a quarter, while the trim bench still stops at its search. Its OTAs draw
+about 28 % more current than those of section 1 (1.80 mA against 1.40 mA an
+OTA at tt), and r was not measured again. Once the
 search fits, the corner records come on top. The search at tt repeats at
 every corner of a sample, and cutting that repeat is the largest saving in
 reach.
