@@ -446,3 +446,17 @@ BSIM error in hand runs at ss_cold
    Hand runs of copies of the ss_cold settle deck stopped on a BSIM fatal
    error on XD2 (W 0.42, L 20, "Pclm not positive"), which the runs made
    through signoff do not meet. The cause was not found.
+
+1.12 E-stage memory in the b records, open
+------------------------------------------
+
+With the OTA of section 1.3 and the trim switches of bit k at W 2^k, the tt
+search record of the nominal sample read an E residual of about 0.04 mV.
+With the OTA of 1.16 mA tail it read 0.278 mV, and with the 60 uA reference
+diode 0.198 mV (``signoff sim signoff/cayef.toml trim --corner tt --samples
+0``, 2026-12-20). A refit of that record with E(n-1) and V(n-1) added to the E
+equation brought the residual to 0.14 mV, with coefficients of about -0.6 %
+and -0.15 %, so E keeps part of its previous cycle. Trial sizings with still
+more pair current made OTA2's autozero loop ring in phase 2, which would leave
+such a memory, but this was not shown on the final sizing. The V residual of
+the same records is 0.06 mV to 0.09 mV.
