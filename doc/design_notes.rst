@@ -450,7 +450,7 @@ BSIM error in hand runs at ss_cold
 1.12 E-stage memory in the b records, open
 ------------------------------------------
 
-With the OTA of section 1.3 and the trim switches of bit k at W 2^k, the tt
+With the OTA of section 1.7 and the trim switches of bit k at W 2^k, the tt
 search record of the nominal sample read an E residual of about 0.04 mV.
 With the OTA of 1.16 mA tail it read 0.278 mV, and with the 60 uA reference
 diode 0.198 mV (``signoff sim signoff/cayef.toml trim --corner tt --samples
