@@ -415,7 +415,10 @@ Non-overlap path
    each phase gains about 0.27 ns at ss_cold. The early-edge lead at
    ss_high_cold is 0.249 ns, against 0.236 ns before and the plan's 0.3 ns.
    A delay that does not slow with the corner, for example one set by a
-   current from the bias block, would need a new port.
+   current from the bias block, would need a new port. The bench's DAC budget
+   fell by 0.12 ns to 0.28 ns at every corner (0.625 ns at ss_high_cold), and
+   it was not checked against what the DAC drivers need beyond the settle and
+   dc runs of the whole modulator.
 
 1.11 E stage on the extracted array
 -----------------------------------
