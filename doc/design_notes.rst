@@ -457,9 +457,19 @@ With the OTA of section 1.7 and the trim switches of bit k at W 2^k, the tt
 search record of the nominal sample read an E residual of about 0.04 mV.
 With the OTA of 1.16 mA tail it read 0.278 mV, and with the 60 uA reference
 diode 0.198 mV (``signoff sim signoff/cayef.toml trim --corner tt --samples
-0``, 2026-12-20). A refit of that record with E(n-1) and V(n-1) added to the E
-equation brought the residual to 0.14 mV, with coefficients of about -0.6 %
-and -0.15 %, so E keeps part of its previous cycle. Trial sizings with still
-more pair current made OTA2's autozero loop ring in phase 2, which would leave
-such a memory, but this was not shown on the final sizing. The V residual of
-the same records is 0.06 mV to 0.09 mV.
+0``, 2026-12-20). A refit with E(n-1) and V(n-1) added to the E equation
+showed that E keeps about 0.8 % of E(n-1) and 0.2 % of V(n-1).
+
+Copies of that deck with the inner nodes saved (27 cycles, tt) traced it to
+OTA2's unity-gain autozero loop in phase 2, which rings at about 670 MHz with
+a Q of about 2.7 (1.27 ns envelope), against a Q of 1.6 with the OTA of
+section 1.7, because the present OTA has more pair gm and less output-cascode
+current. At the trim deck's 0.5 ns step cap the trapezoidal rule hardly damps
+that ring, so 1.4 mV is left in the last 2 ns of phase 2 where the circuit
+holds 0.09 mV, and s2 freezes that state when rst2 opens. With the step
+capped at 0.1 ns or 0.05 ns the same deck read an E residual of 0.026 to
+0.029 mV and memory terms of -0.06 % and -0.02 %. About 600 fF on each E line
+through a switch closed only in phase 2 brought the Q to 1.5 and the residual
+to 0.029 mV even at the 0.5 ns cap (ideal switches, not drawn). Neither the
+bench nor the circuit was changed yet: a 0.1 ns cap costs about 50 % more CPU
+on every trim run, and the other whole-modulator decks share the 0.5 ns cap.

@@ -201,6 +201,18 @@ severity, the fix, and the test or run that covers it. A row whose cover is
        +0.1e-3.
      - ``signoff run signoff/cayef_array.toml`` (couplings), the V residual
        of the ``b_trimmed`` records.
+   * - 19
+     - The E fit refused every trim record of the present OTA (E residual
+       0.17 to 0.45 mV in the CI run of commit 4e28344) with a memory of
+       about 0.8 % of E(n-1). OTA2's autozero loop in phase 2 rings with a Q
+       of about 2.7, and the trim deck's 0.5 ns step cap leaves that ring
+       undamped in the simulation, so the frozen s2 charge carried it into
+       the next E. A 0.1 ns cap read 0.026 mV on the same deck.
+     - high
+     - Not fixed yet. The trim deck needs a finer step cap, and the loop more
+       damping (a phase-2 load on the E lines, or OTA2 compensation), with
+       the CPU cost counted in doc/simulation_cost.rst.
+     - The E residual of the ``b_trimmed`` records (open).
 
 2. Review of the changed b fit
 ==============================
