@@ -104,8 +104,10 @@ offset and one g2 for each of the two CE banks, and refuses b whose standard
 error exceeds 0.1 % (doc/design_review.rst, section 2). On the nominal sample
 at tt (`signoff sim signoff/cayef.toml trim --corner tt --samples 0`) it
 refuses the search record: the V residual is 0.075 mV rms, but the E residual
-is 0.198 mV against 0.1 mV, because the E stage keeps a memory of its previous
-cycle that the fit does not model, and the standard error of b is 0.17 %. On
+is 0.198 mV against 0.1 mV, and the standard error of b is 0.17 %. OTA2's
+autozero loop rings in phase 2, and the trim deck's 0.5 ns step cap leaves
+that ring undamped, so the records carry a memory of the previous E (design
+notes, section 1.12). On
 an earlier design of the same day (commit 3e06f94, before the OTA was given
 more current, with a fit that had the alternating offset only) the same bench
 fitted and read b of 0.9987 at code 1000 and 1.0003 at the chosen code 1001.
