@@ -107,9 +107,9 @@ refuses the search record: the V residual is 0.075 mV rms, but the E residual
 is 0.198 mV against 0.1 mV, and the standard error of b is 0.17 %. OTA2's
 autozero loop rings in phase 2, and the trim deck's 0.5 ns step cap leaves
 that ring undamped, so the records carry a memory of the previous E (design
-notes, section 1.12). On
-an earlier design of the same day (commit 3e06f94, before the OTA was given
-more current, with a fit that had the alternating offset only) the same bench
+notes, section 1.12). On an earlier design of the same day (commit 3e06f94,
+before the OTA was given more current, with a fit that had the alternating
+offset only) the same bench
 fitted and read b of 0.9987 at code 1000 and 1.0003 at the chosen code 1001.
 In the clean-clone CI run of commit 4e28344 the 8 mismatch samples read V
 residuals of 0.057 to 0.093 mV, so the bank terms and the separated CE banks
