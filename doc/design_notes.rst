@@ -350,7 +350,7 @@ Planted pair fault with the third OTA
 CE bank offsets and gains
    With mismatch samples the tt search records of ``signoff sim
    signoff/cayef.toml trim --corner tt --samples 2`` (2026-12-20, commit
-   dd45f1c) read V residuals of 0.62 and 0.76 mV rms, alternating in sign from
+   dd45f1c, extracted array) read V residuals of 0.62 and 0.76 mV rms, alternating in sign from
    cycle to cycle. The two CE banks inject different charge as their W 16
    switches open, and they differ in gain by 0.09 % to 0.25 %. The V fit now
    carries an alternating offset and one g2 for each bank, the E fit an
@@ -408,8 +408,8 @@ Non-overlap path
    ss_cold, and p2 closed 0.34 ns after rst2 because its late line was
    heavily loaded behind a weak hvt pull-up. The start NORs and gap-detect
    inverters are faster, the late-line pull-ups wider, the edge2 pull-up
-   weaker, and the gap pull-downs shorter (L 1.1 and 1.25). The clockgen bench
-   (``signoff sim signoff/cayef.toml clockgen`` and the crossed
+   weaker, and the gap pull-downs shorter (L 1.1 and 1.25). The clockgen bench,
+   a schematic block bench (``signoff sim signoff/cayef.toml clockgen`` and the crossed
    configuration, 2026-12-20) reads gaps of 0.56 ns at tt, 0.76 ns to 0.78 ns
    at ss_cold, 0.52 ns to 0.53 ns at ff_hot and 0.505 ns at ss_high_cold, and
    each phase gains about 0.27 ns at ss_cold. The early-edge lead at
@@ -457,7 +457,7 @@ With the OTA of section 1.7 and the trim switches of bit k at W 2^k, the tt
 search record of the nominal sample read an E residual of about 0.04 mV.
 With the OTA of 1.16 mA tail it read 0.278 mV, and with the 60 uA reference
 diode 0.198 mV (``signoff sim signoff/cayef.toml trim --corner tt --samples
-0``, 2026-12-20). A refit with E(n-1) and V(n-1) added to the E equation
+0``, 2026-12-20, extracted array). A refit with E(n-1) and V(n-1) added to the E equation
 showed that E keeps about 0.8 % of E(n-1) and 0.2 % of V(n-1).
 
 Copies of that deck with the inner nodes saved (27 cycles, tt) traced it to
