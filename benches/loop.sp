@@ -40,6 +40,8 @@ Xbias  vdd    ib1    ib2    vdd    0      cayef_bias
 
 Xota1  g1p    g1n    vop    von    ib1    vcm    ne     nv     nv     ne     0      vdd    0    cayef_ota
 Xota2  g2p    g2n    eop    eon    ib2    vcm    ne     nv     nv     ne     0      vdd    0    cayef_ota
+Xdamp1 vop    von    ne     vdd    0      cayef_damper
+Xdamp2 eop    eon    nv     vdd    0      cayef_damper
 
 Xarray inp inn s1p s1n vop von s2p s2n eop eon refp refn
 + hi hi hi hi nv nv nv   ne ne ne ne 0 0 0
@@ -188,6 +190,46 @@ alter @cfo2n[capacitance] = 1
 alter @vfo2[acmag] = 1
 ac dec 40 1e4 1e10
 let ret = v(xota2.cmfb) / ((v(eop) + v(eon)) / 2)
+alter @cfo2p[capacitance] = 1e-21
+alter @cfo2n[capacitance] = 1e-21
+alter @vfo2[acmag] = 0
+
+* OTA1 in unity gain on rst1, phase 1
+alter @vv1p[acmag] = 0.5
+alter @vv1n[acmag] = 0.5
+ac dec 40 1e4 1e10
+let vf = v(g1n) - v(g1p)
+let vr = v(s1p) - v(s1n)
+let tv = -vr / vf
+alter @vv1p[acmag] = 0
+alter @vv1n[acmag] = 0
+
+alter @ii1p[acmag] = 0.5
+alter @ii1n[acmag] = 0.5
+ac dec 40 1e4 1e10
+let ir = i(vv1p) - i(vv1n)
+let ti = ir / (1 - ir)
+alter @ii1p[acmag] = 0
+alter @ii1n[acmag] = 0
+
+* OTA2 in unity gain on rst2, phase 2
+alter @vne[dc] = 0
+alter @vnv[dc] = $vsup
+
+alter @vv2p[acmag] = 0.5
+alter @vv2n[acmag] = 0.5
+ac dec 40 1e4 1e10
+let vf = v(g2n) - v(g2p)
+let vr = v(s2p) - v(s2n)
+let tv = -vr / vf
+alter @vv2p[acmag] = 0
+alter @vv2n[acmag] = 0
+
+alter @ii2p[acmag] = 0.5
+alter @ii2n[acmag] = 0.5
+ac dec 40 1e4 1e10
+let ir = i(vv2p) - i(vv2n)
+let ti = ir / (1 - ir)
 
 * ------------------------------------------------------------------------------
 * Loop gains and phase margins
@@ -197,20 +239,30 @@ let t_v = (ac1.tv * ac2.ti - 1) / (ac1.tv + ac2.ti + 2)
 let t_cv = -ac3.fwd * ac4.ret
 let t_e = (ac5.tv * ac6.ti - 1) / (ac5.tv + ac6.ti + 2)
 let t_ce = -ac7.fwd * ac8.ret
+let t_zv = (ac9.tv * ac10.ti - 1) / (ac9.tv + ac10.ti + 2)
+let t_ze = (ac11.tv * ac12.ti - 1) / (ac11.tv + ac12.ti + 2)
 
 let mag_v = db(t_v)
 let mag_cv = db(t_cv)
 let mag_e = db(t_e)
 let mag_ce = db(t_ce)
+let mag_zv = db(t_zv)
+let mag_ze = db(t_ze)
 let ph_v = 180 + cph(t_v) * 180 / pi
 let ph_cv = 180 + cph(t_cv) * 180 / pi
 let ph_e = 180 + cph(t_e) * 180 / pi
 let ph_ce = 180 + cph(t_ce) * 180 / pi
+let ph_zv = 180 + cph(t_zv) * 180 / pi
+let ph_ze = 180 + cph(t_ze) * 180 / pi
 
 meas ac pm_v_deg find ph_v when mag_v=0 fall=1
 meas ac pm_e_deg find ph_e when mag_e=0 fall=1
 meas ac cm_pm_v_deg find ph_cv when mag_cv=0 fall=1
 meas ac cm_pm_e_deg find ph_ce when mag_ce=0 fall=1
+meas ac az_pm_v_deg find ph_zv when mag_zv=0 fall=1
+meas ac az_pm_e_deg find ph_ze when mag_ze=0 fall=1
+meas ac f_az_v_hz when mag_zv=0 fall=1
+meas ac f_az_e_hz when mag_ze=0 fall=1
 meas ac f_v_hz when mag_v=0 fall=1
 meas ac f_e_hz when mag_e=0 fall=1
 meas ac f_cm_v_hz when mag_cv=0 fall=1
@@ -222,10 +274,14 @@ let f_v_mhz = f_v_hz / 1e6
 let f_e_mhz = f_e_hz / 1e6
 let f_cm_v_mhz = f_cm_v_hz / 1e6
 let f_cm_e_mhz = f_cm_e_hz / 1e6
+let f_az_v_mhz = f_az_v_hz / 1e6
+let f_az_e_mhz = f_az_e_hz / 1e6
 echo "f_v_mhz = $&f_v_mhz"
 echo "f_e_mhz = $&f_e_mhz"
 echo "f_cm_v_mhz = $&f_cm_v_mhz"
 echo "f_cm_e_mhz = $&f_cm_e_mhz"
+echo "f_az_v_mhz = $&f_az_v_mhz"
+echo "f_az_e_mhz = $&f_az_e_mhz"
 .endc
 
 .end

@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------------------
 # trim.tcl   Trim search at tt and b at the run's corner
 # ------------------------------------------------------------------------------
-# Command bench. The code is searched at tt, 27 C, 1.8 V with the run's
-# mismatch sample (two codes in one transient, then interpolated), and b is
-# then measured at the run's corner with code 1000 and with the chosen code.
+# Command bench. b is measured with code 1000 at tt, 27 C, 1.8 V with the run's
+# mismatch sample, the code is set from the designed step, and b is then
+# measured at the run's corner with code 1000 and with the chosen code.
 
 set root [pwd]
 source [file join $root tcl bgain.tcl]
@@ -18,11 +18,14 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 set folder $::env(SIGNOFF_DIR)
 set kit_cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-set period   25e-9
-set switch   26
-set cycles   46
+set period    25e-9
+set start     8
+set window    26
+set switch    [expr {$start + $window}]
 set untrimmed 8
-set probe    12
+
+# designed step, 2 x 0.24 fF on the C2E branch against 240 fF of Cf1
+set step 0.002
 
 # ------------------------------------------------------------------------------
 # Headers
@@ -139,13 +142,12 @@ proc simulate {name} {
     }
 }
 
-# b of each half of a record
-proc halves {name} {
-    global folder period switch cycles
+# b of the windows of a record, the first from cycle start and the second from
+# the code switch
+proc fit_window {name first} {
+    global folder period window
     set path [file join $folder $name.txt]
-    set first  [cayef::bgain::measure $path [expr {4 * $period}] [expr {$switch * $period}]]
-    set second [cayef::bgain::measure $path [expr {$switch * $period}] [expr {$cycles * $period}]]
-    return [list $first $second]
+    return [cayef::bgain::measure $path [expr {$first * $period}] [expr {($first + $window) * $period}]]
 }
 
 proc report {label result} {
@@ -159,27 +161,18 @@ proc report {label result} {
 # Search at tt
 # ------------------------------------------------------------------------------
 
-write_deck search [file join $folder header_tt.spice] $untrimmed $probe $cycles
+write_deck search [file join $folder header_tt.spice] $untrimmed $untrimmed $switch
 simulate search
-if {[catch {halves search} fits]} {
-    puts stderr "trim: $fits"
+if {[catch {fit_window search $start} at_untrimmed]} {
+    puts stderr "trim: $at_untrimmed"
     exit 1
 }
-lassign $fits at_untrimmed at_probe
 report "tt code $untrimmed" $at_untrimmed
-report "tt code $probe" $at_probe
 
-set b1 [dict get $at_untrimmed b]
-set b2 [dict get $at_probe b]
-if {$b2 == $b1} {
-    puts stderr "trim: b does not move with the code"
-    exit 1
-}
-set exact [expr {$untrimmed + (1.0 - $b1) * ($probe - $untrimmed) / ($b2 - $b1)}]
+set exact [expr {$untrimmed + (1.0 - [dict get $at_untrimmed b]) / $step}]
 set code [expr {max(0, min(15, int(round($exact))))}]
 puts [format "trim_code_exact = %.3f" $exact]
 puts "trim_code = $code"
-puts [format "trim_lsb_pct = %.4f" [expr {100.0 * ($b2 - $b1) / ($probe - $untrimmed)}]]
 
 # ------------------------------------------------------------------------------
 # b at the corner, code held
@@ -190,19 +183,22 @@ puts [format "trim_lsb_pct = %.4f" [expr {100.0 * ($b2 - $b1) / ($probe - $untri
 if {$typical_header eq $corner_header} {
     write_deck corner $::env(SIGNOFF_HEADER) $code $code $switch
     simulate corner
-    if {[catch {cayef::bgain::measure [file join $folder corner.txt] [expr {4 * $period}] [expr {$switch * $period}]} trimmed_fit]} {
+    if {[catch {fit_window corner $start} trimmed_fit]} {
         puts stderr "trim: $trimmed_fit"
         exit 1
     }
     set untrimmed_fit $at_untrimmed
 } else {
-    write_deck corner $::env(SIGNOFF_HEADER) $untrimmed $code $cycles
+    write_deck corner $::env(SIGNOFF_HEADER) $untrimmed $code [expr {$switch + $window}]
     simulate corner
-    if {[catch {halves corner} fits]} {
-        puts stderr "trim: $fits"
+    if {[catch {fit_window corner $start} untrimmed_fit]} {
+        puts stderr "trim: $untrimmed_fit"
         exit 1
     }
-    lassign $fits untrimmed_fit trimmed_fit
+    if {[catch {fit_window corner $switch} trimmed_fit]} {
+        puts stderr "trim: $trimmed_fit"
+        exit 1
+    }
 }
 report "corner code $untrimmed" $untrimmed_fit
 report "corner code $code" $trimmed_fit

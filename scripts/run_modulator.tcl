@@ -40,7 +40,7 @@ lappend deck ".lib $pdk/libs.tech/combined/sky130.lib.spice tt"
 lappend deck ".include $pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 lappend deck ".temp 27"
 lappend deck ".param vdd=1.8"
-foreach block {cayef_bias cayef_ota cayef_comparator cayef_ladder cayef_quantizer
+foreach block {cayef_bias cayef_ota cayef_damper cayef_comparator cayef_ladder cayef_quantizer
                cayef_clockgen cayef_core} {
     lappend deck ".include [file join $root spice $block.spice]"
 }

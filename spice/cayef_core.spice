@@ -12,6 +12,10 @@ Xbias en ib1 ib2 vdd vss cayef_bias
 Xota1 s1n s1p vop von ib1 vcm p1 p1_b p2 p2_b shr vdd vss cayef_ota
 Xota2 s2n s2p eop eon ib2 vcm p1 p1_b p2 p2_b shr vdd vss cayef_ota
 
+* autozero loads
+Xdamp1 vop von rst1 vdd vss cayef_damper
+Xdamp2 eop eon rst2 vdd vss cayef_damper
+
 * capacitor array
 Xarray inp inn s1p s1n vop von s2p s2n eop eon refp refn
 + dhp0 dhp1 dhp2 dhp3 dhp4 dhp5 dhp6 dlp0 dlp1 dlp2 dlp3 dlp4 dlp5 dlp6
