@@ -450,26 +450,94 @@ BSIM error in hand runs at ss_cold
    error on XD2 (W 0.42, L 20, "Pclm not positive"), which the runs made
    through signoff do not meet. The cause was not found.
 
-1.12 E-stage memory in the b records, open
-------------------------------------------
+1.12 Autozero loops
+-------------------
 
 With the OTA of section 1.7 and the trim switches of bit k at W 2^k, the tt
 search record of the nominal sample read an E residual of about 0.04 mV.
 With the OTA of 1.16 mA tail it read 0.278 mV, and with the 60 uA reference
 diode 0.198 mV (``signoff sim signoff/cayef.toml trim --corner tt --samples
-0``, 2026-12-20, extracted array). A refit with E(n-1) and V(n-1) added to the E equation
-showed that E keeps about 0.8 % of E(n-1) and 0.2 % of V(n-1).
+0``, 2026-12-20, extracted array). A refit with E(n-1) and V(n-1) added to the
+E equation showed that E kept about 0.8 % of E(n-1) and 0.2 % of V(n-1).
 
 Copies of that deck with the inner nodes saved (27 cycles, tt) traced it to
-OTA2's unity-gain autozero loop in phase 2, which rings at about 670 MHz with
-a Q of about 2.7 (1.27 ns envelope), against a Q of 1.6 with the OTA of
-section 1.7, because the present OTA has more pair gm and less output-cascode
-current. At the trim deck's 0.5 ns step cap the trapezoidal rule hardly damps
-that ring, so 1.4 mV is left in the last 2 ns of phase 2 where the circuit
-holds 0.09 mV, and s2 freezes that state when rst2 opens. With the step
-capped at 0.1 ns or 0.05 ns the same deck read an E residual of 0.026 to
-0.029 mV and memory terms of -0.06 % and -0.02 %. About 600 fF on each E line
-through a switch closed only in phase 2 brought the Q to 1.5 and the residual
-to 0.029 mV even at the 0.5 ns cap (ideal switches, not drawn). Neither the
-bench nor the circuit was changed yet: a 0.1 ns cap costs about 50 % more CPU
-on every trim run, and the other whole-modulator decks share the 0.5 ns cap.
+OTA2's unity-gain autozero loop in phase 2, which rang at about 670 MHz with
+a Q of about 2.7, because the present OTA has more pair gm and less
+output-cascode current than that of section 1.7. At the trim deck's 0.5 ns
+step cap the trapezoidal rule hardly damps that ring, so 1.4 mV was left in
+the last 2 ns of phase 2 where the circuit holds 0.09 mV, and s2 froze that
+state when rst2 opened. A 0.1 ns step cap read an E residual of 0.026 mV on
+the same deck, at about 50 % more CPU time.
+
+The loop bench now also breaks each OTA's loop in its autozero network (OTA1
+in the network of phase 1, OTA2 in that of phase 2). With a negligible load
+on the outputs (a 1 um square capacitor behind W 4 switches) the margin was 22 deg for OTA2 at 597 MHz and 35 deg for OTA1 at
+568 MHz at tt (copies of the loop deck, 2026-12-20). A damper
+(``spice/cayef_damper.spice``) puts a capacitor across the outputs through
+lvt transmission gates only while the autozero switch is closed. It holds the
+autozero level, which repeats every cycle, so it carries no signal between
+cycles. The switch resistance in series adds a zero, so the margin depends on
+the switch as much as on the capacitor, as the loop-deck copies of the
+following table show.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Switches
+     - Margin OTA1 / OTA2
+   * - 0.3 pF
+     - transmission gate W 4 (L 0.5 and 0.35)
+     - 48 / 33 deg at tt
+   * - 0.6 pF to 1.35 pF
+     - transmission gate W 4
+     - 50 / 34 deg at tt
+   * - 1.35 pF
+     - transmission gate W 16
+     - 71 / 63 deg at tt, 59 deg for OTA2 at ss_cold
+   * - 1.7 pF
+     - transmission gate W 32
+     - 67 to 90 / 69 to 77 deg at the three corners
+   * - 1.7 pF
+     - nfet W 32 or W 48, L 0.15, alone
+     - 42 to 45 deg for OTA2 at ss_cold
+   * - 1.7 pF
+     - nfet W 8 L 0.15 and pfet W 32 L 0.35
+     - 73 / 71 deg at tt, 88 / 68 deg at ss_cold, 69 / 70 deg at ff_hot
+
+The last row is drawn. Its nfet is short because the drivers switch the gate
+area every cycle, and the pfet carries the charge at mid-rail at ss_cold.
+Two inverters in the damper drive the gates from the autozero line, which
+carries the early edge and must stay light. ``signoff sim
+signoff/cayef.toml loop`` at the three corners (commit ec2748a) reads the
+margins of the last row with crossovers of 258 to 351 MHz, and the project
+rows ``az_pm_v_stage`` and ``az_pm_e_stage`` hold them to 60 deg. Active
+power at tt rose from 6.92 mW to 6.94 mW (``dc --corner tt --at
+xdc=-0.09``). The settle bench reads V 49 and 12 ppm and E 59 and 80 ppm at
+tt and ff_hot.
+
+On the nominal sample the trim records at tt then read E and V residuals of
+0.042 and 0.060 mV, with a standard error of b of 0.047 % (``trim --corner tt
+--samples 0``, commit ec2748a).
+
+1.13 Trim windows and the code step
+-----------------------------------
+
+The first cycles after the S/H reset pull b down. A 70-cycle record of the
+nominal sample with code 1000 (a copy of the trim deck with a 0.3 pF damper
+on OTA2 only, tt) read b of 1.0022 in the window of cycles 4 to 26 against
+1.0039 over cycles 4 to 70, while the windows of cycles 8 to 30 and 12 to 34
+read 1.0044 and 1.0043 with standard errors of 0.059 % and 0.037 %. Three
+other tt records of damper variants moved the same way, by 0.07 % to 0.32 %,
+when their window start went from cycle 4 to cycle 8. Each window of the trim bench therefore starts at cycle
+8, four cycles after the S/H reset ends, or at the code switch, and holds 26
+cycles, of which the fit skips the first four.
+
+Windows of this length carry standard errors of b of 0.03 % to 0.08 %, so a
+step measured between codes 1000 and 1100 in two such windows is uncertain by
+about 0.02 % a code, where the designed step (2 x 0.24 fF of C2E against
+240 fF of Cf1) is held by the bridge ratio of one unit size. The search at
+tt therefore measures b at code 1000 alone and sets the code from the
+designed step of 0.2 %, and the corner record measures b with the chosen
+code. On the nominal sample at tt, code 1000 read 1.0039 and code 0110 read
+0.9996, a step of 0.22 % a code.

@@ -209,10 +209,13 @@ severity, the fix, and the test or run that covers it. A row whose cover is
        undamped in the simulation, so the frozen s2 charge carried it into
        the next E. A 0.1 ns cap read 0.026 mV on the same deck.
      - high
-     - Not fixed yet. The trim deck needs a finer step cap, and the loop more
-       damping (a phase-2 load on the E lines, or OTA2 compensation), with
-       the CPU cost counted in doc/simulation_cost.rst.
-     - The E residual of the ``b_trimmed`` records (open).
+     - Each OTA gets a damper, 1.7 pF across its outputs through lvt
+       transmission gates only while its autozero switch is closed. The
+       autozero margins read 68 to 88 deg at tt, ss_cold and ff_hot, and the
+       nominal tt record an E residual of 0.042 mV. The trim deck keeps its
+       0.5 ns step cap.
+     - ``az_pm_v_stage`` and ``az_pm_e_stage`` (loop bench), the E residual
+       of the ``b_trimmed`` records.
 
 2. Review of the changed b fit
 ==============================

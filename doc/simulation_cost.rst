@@ -175,8 +175,10 @@ without bypass at r of 5.39 s (T1, 592.6 s of CPU for 110 cycles).
 2. Trim record length
 =====================
 
-The b fit skips 4 samples of each window and needs at least three codes in
-it. Windows of the T1 and T2 records, refitted by
+The records of this section were made before the autozero dampers of
+``doc/design_notes.rst`` section 1.12, while OTA2's autozero ring was left in
+every E sample. The b fit skips 4 samples of each window and needs at least
+three codes in it. Windows of the T1 and T2 records, refitted by
 ``cayef::bgain::fit`` with its residual limit raised, gave the values in
 the following table. Windows start at cycle 4 for code 1000 and at cycle 60
 for code 12.
@@ -278,6 +280,12 @@ lengths of benches/trim.tcl are left as they are.
 ``trim_source`` wrote the switch time with four digits, so a switch at cycle
 40 or later would have given two equal PWL times. It writes six digits now.
 
+With the dampers the residuals fell to about 0.02 to 0.07 mV and the
+standard error of b became the limit (design notes section 1.13). Each
+window now starts at cycle 8 or at the code switch and holds 26 cycles, and
+the search measures code 1000 alone. A search record is 34 cycles, the
+corner record 34 cycles at tt and 60 at ss_cold and ff_hot.
+
 3. Run counts and CI time
 =========================
 
@@ -311,12 +319,12 @@ The ss_cold and ff_hot runs were not timed.
      - not timed
    * - trim, search at tt
      - 24 (8 samples at 3 corners)
-     - 46 (code 1000, then code 12 from cycle 26)
-     - 99
-   * - trim, corner record once the search fits
+     - 34 (code 1000)
+     - 73
+   * - trim, corner record
      - 24
-     - 26 at tt, 46 at ss_cold and ff_hot
-     - 85
+     - 34 at tt, 60 at ss_cold and ff_hot
+     - 111
    * - loop, ota_gain, bias
      - 3 each
      - AC, and a 3 us start-up transient
@@ -326,11 +334,13 @@ The ss_cold and ff_hot runs were not timed.
      - ota_gain at each corner
      - not timed
 
-While the search is refused, the timed benches come to about 203 CPU
-minutes, against the 200 CPU minutes that a 2-core CI machine allows within
-its 120 minutes. Once it fits, the corner records raise this to about 288 CPU
-minutes. The search at tt is the same transient at every corner of a sample,
-so two thirds of its 99 minutes repeat work that is already done.
+The timed benches come to about 288 CPU minutes, against the 200 CPU minutes
+that a 2-core CI machine allows within its 120 minutes. The search at tt is
+the same transient at every corner of a sample, because sign-off benches
+share no results, so 49 of its 73 minutes repeat work that is already done.
+A search taken from stage benches, which the model needs as well, would
+remove those minutes and leave about 240, so r would still have to fall by
+about a sixth.
 
 4. Measured CI run
 ==================
