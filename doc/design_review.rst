@@ -294,3 +294,104 @@ upper bound, so a gross bank fault would pass the fit while it uses quantizer
 headroom; dV is printed by the trim bench but not limited. The source of the
 bank gain difference on the nominal sample (0.09 % to 0.14 %) was not traced
 to the layout.
+
+3. Review of the autozero dampers and the trim search
+=====================================================
+
+The dampers of ``doc/design_notes.rst`` section 1.12 and the trim search of
+section 1.13 change the plan's blocks and its verification. The change was
+reviewed by a reviewer who had only the specification and the changed plan,
+on a clone of commit ec2748a. The reviewer ran the settle, trim and dc benches
+and copies of their decks at tt, ss_cold and ff_hot (three tt copies ran with
+two ngspice threads and without the project's ngspice settings, and their b
+differs from the sign-off runs by 0.03 %). The findings that the reviewer
+showed with a case are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - The OTA2 damper makes the E stage worse at ss_cold. The 60-cycle ss_cold
+       corner deck of the trim bench read E residuals of 0.514 and 0.422 mV
+       with the dampers against 0.117 and 0.080 mV without, and a refit gave E
+       a memory of 0.40 % of V(n-1) with the dampers against -0.05 % without.
+       The settle bench reads 1,970 ppm for E at ss_cold with both dampers
+       and 1,826 ppm with the OTA2 damper alone (against 179 ppm before the
+       dampers, on a different V step of the same deck).
+     - high
+     - Not fixed yet. At ss_cold the DAC levels arrive late in phase 1 (see
+       R8), so the autozeroed node is still moving late in the phase, and a
+       slower autozero loop follows it less closely. The DAC timing is being
+       reworked first, and the damper is then judged again with the settle
+       and trim benches at every corner.
+     - ``settle_e_stage`` and ``b_trimmed`` at ss_cold (both open).
+   * - R8
+     - The trim bench gives no b at ss_cold, with or without the dampers. The
+       V residual of the ss_cold corner record is 0.365 and 0.259 mV without
+       the dampers, and V keeps 0.4 % to 0.7 % of V(n-1).
+     - high
+     - Not fixed yet. It is the settling failure of ss_cold, which the fit
+       does not model, and ``b_trimmed`` stays on ``signoff/pending``.
+     - ``b_trimmed`` at ss_cold (open).
+   * - R9
+     - The CPU plan does not close. The trim runs measured 430 s of CPU for a
+       tt sample and 586 s for an ss_cold sample (r of 6.2 s to 6.4 s a cycle
+       with the dampers, against 5.39 s before), so the trim bench alone comes
+       to about 214 CPU minutes and CI to about 315, against 200.
+     - high
+     - Not fixed. The tt search repeats at every corner because sign-off
+       benches share no results. A search and b_untrimmed taken from the
+       stage benches that the model needs would save about 100 CPU minutes.
+     - ``doc/simulation_cost.rst``.
+   * - R10
+     - The plan's b error budget does not close over the whole code range.
+       Codes 0 to 15 reach 8 codes below 1000, the bridge line then comes to
+       0.21 % at code 15 with the plan's 13 %, and 1/(A beta) at 70 dB with
+       beta of 0.19 and 0.34 is 0.26 % and not 0.15 %. Code 15 at a corner
+       sums to 0.55 %, about 0.60 % with the scatter of a 26-cycle fit
+       (0.04 % to 0.06 % at tt).
+     - medium
+     - b after trim is measured at every corner and not predicted. The
+       codes chosen at tt are 0110 for all 8 samples (signoff sim
+       signoff/cayef.toml trim --corner tt --samples 8, commit ec2748a),
+       two codes from 1000, where the budget closes. A code near either end
+       of the range would need the budget again.
+     - ``b_trimmed``.
+   * - R11
+     - Active power at tt reads 6.943 mW, 0.057 mW under the specification's
+       limit, which leaves no current for settling at ss_cold.
+     - medium
+     - None. The power of each block is not yet measured.
+     - ``active_power``.
+   * - R12
+     - The quantizer decides as if its thresholds were 1.3 to 1.4 times too
+       wide. In the loop the comparator decisions disagreed with an ideal flash
+       on the held V in 17 of 25 samples at tt with the dampers and 6 of 13
+       without, and E reads 87 to 122 mV rms against 43 mV for an ideal
+       flash, which costs about 6 dB of quantization noise.
+     - high
+     - Not fixed yet. A 20-cycle copy of the tt trim deck with the comparator
+       nodes saved points to the cause. The comparators fire with their clock
+       ramping over about 0.6 ns, and their kickback pulls the common mode of
+       the V lines from 0.88 V to 0.80 V during the decision while the ladder
+       taps hold 0.9 V, so the two input pairs of each comparator work at
+       different common modes (V of 207 mV was read below the 150 mV
+       threshold). This was seen in one cycle and not yet tested by a change.
+       The quantizer block bench drives its inputs from 50 ohm and meets
+       trip points within 4 mV, so it does not show this.
+     - None yet; listed on ``signoff/pending`` as ``quantizer_thresholds``.
+
+The reviewer also found sound, by simulation, the designed trim step (0.2007 %
+a code at tt from 52-cycle windows at codes 1000 and 1111), the 26-cycle
+windows at tt and ff_hot (the spread of b between windows matches their
+standard errors), the damper at tt and ff_hot (the 0.8 % E memory is gone),
+the headroom when a damper connects (the lines only move towards the common
+mode), and the comparator timing against rst1 (decisions finish 0.25 ns to
+0.4 ns before rst1 rises). Mismatch samples, wake, standby and the loop bench
+were not part of the review.

@@ -39,6 +39,7 @@ The blocks are listed in the following table.
 |---|---|---|
 | cayef_bias | spice/cayef_bias.spice | Constant-gm bias on res_high_po with start-up and enable |
 | cayef_ota | spice/cayef_ota.spice | Folded cascode, NMOS lvt input pair, switched-capacitor CMFB (used twice) |
+| cayef_damper | spice/cayef_damper.spice | Capacitor across an OTA's outputs, switched in only during its autozero (used twice) |
 | cayef_comparator | spice/cayef_comparator.spice | StrongARM with two input pairs and a NAND SR latch |
 | cayef_ladder | spice/cayef_ladder.spice | 16 res_high_po segments, 64 kohm, power-down switches, decoupling |
 | cayef_quantizer | spice/cayef_quantizer.spice | Ladder, 7 comparators, DAC drivers, ones counter, output register |
