@@ -541,3 +541,33 @@ tt therefore measures b at code 1000 alone and sets the code from the
 designed step of 0.2 %, and the corner record measures b with the chosen
 code. On the nominal sample at tt, code 1000 read 1.0039 and code 0110 read
 0.9996, a step of 0.22 % a code.
+
+1.14 DAC timing at ss_cold
+--------------------------
+
+With the dampers the settle bench at ss_cold met a V step of 469 mV (the step
+depends on the loop's history) and read E 1,970 ppm. Copies of the deck with
+the inner nodes saved showed where phase 1 went. The comparators had decided
+before p1 rose, but the DAC enable p1d came 1.1 ns to 1.2 ns after p1, from a
+long-channel delay (W 0.42, L 2 into about 17 fF), the comparator clock gate
+gave the seven tails a 0.67 ns edge, and the bottom plates then reached their
+levels within 1 mV only 6.8 ns to 8.0 ns after the clock edge. The delay is
+now a W 1.2, L 0.7 pull-down into about 9 fF, so p1d follows p1 by 0.13 ns at
+ss_cold (0.11 ns at tt and 0.09 ns at ff_hot), the clock gate and the DAC
+enable gate are wider, and the comparator's output buffers and latch pull-ups
+are twice as wide. The comparators still fire after rst2 falls. The comparator
+bench reads a decision of 0.78 ns at 1 mV at ss_cold, the quantizer bench
+trip errors within 3.9 mV and no DAC error, and the clockgen bench an
+early-edge lead of 0.333 ns at ss_cold (``signoff sim signoff/cayef.toml
+comparator``, ``quantizer`` and ``clockgen`` on copies, 2026-12-20).
+
+The bottom plates now settle 5.3 ns to 6.7 ns after the clock edge, and E
+reads 460 ppm at ss_cold (against 1,970), 69 ppm at tt and 61 ppm at ff_hot,
+at 6.951 mW of active power. What is left at ss_cold is the refn switches of
+the DAC (nfet W 1, which pull a plate from about 0.92 V to 0.6 V at only
+0.15 V/ns to 0.2 V/ns there) and OTA2's own time constant of about 1.85 ns.
+Two experiments with ideal edges bound what the clock and quantizer can still
+give: p1d at p1 with the old comparator read 440 ppm, and a DAC enabled as
+soon as p2 falls about 317 ppm. Moving 1 ns from phase 2 to phase 1 would
+take V to about 122 ppm. The row needs a faster OTA2 or wider refn switches
+in the drawn array.

@@ -39,7 +39,7 @@ XMSTART2P1 start2_p run2_b vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 n
 XMSTART2P2 start2   p1     start2_p vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; same as XMSTART1P2
 
 * early and late edges
-* The long-channel pull-downs of GAP, LEAD and DACS slow by about 1.4 times from ff_hot
+* The long-channel pull-downs of GAP and LEAD slow by about 1.4 times from ff_hot
 * to ss_cold against about 1.9 times for a short-channel stage, because at l 1 to 2 the
 * gain in mobility at -40 C offsets part of the slow process and the low supply. Every
 * short stage in the gap path therefore costs settling time at ss_cold, so those stages
@@ -183,10 +183,10 @@ XMDUMPBP2 sbd_b   banka2_b vdd     vdd sky130_fd_pr__pfet_01v8     w=4   l=0.15 
 XMDUMPTBN sbd     sbd_b    vss     vss sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58     ; same as XMDUMPTAN
 XMDUMPTBP sbd     sbd_b    vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=5   l=0.15 nf=2 ad=0.725 as=1.45  pd=5.58  ps=11.16    ; same as XMDUMPTAP
 
-* DAC enable, about 1 ns after p1 rises and falling with it
-XMDACSN  dac_b  late1 vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; l 2, slow fall sets the delay
+* DAC enable, just after p1 rises and falling with it
+XMDACSN  dac_b  late1 vss    vss sky130_fd_pr__nfet_01v8     w=1.2  l=0.7  nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98   ; p1d 0.13 ns after p1 at ss_cold, gate area as before so late1 keeps its load
 XMDACSP  dac_b  late1 vdd    vdd sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; resets dac_b as soon as late1 falls
-XMDACC   vss    dac_b vss    vss sky130_fd_pr__nfet_01v8     w=2    l=1    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58   ; gate capacitor, about 17 fF, sets the delay with XMDACSN
+XMDACC   vss    dac_b vss    vss sky130_fd_pr__nfet_01v8     w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58   ; gate capacitor, about 9 fF, sets the delay with XMDACSN
 XMDACXN  dac_x  dac_b vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; squares up the slow edge of dac_b
 XMDACXP  dac_x  dac_b vdd    vdd sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58   ; off in power-down
 XMDACGN1 p1d_b  late1 dacg_n vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; late1 ends p1d directly, so it falls with p1

@@ -14,18 +14,18 @@ Xladder en refp refn t2 t4 t6 vcm t10 t12 t14 vdd vss cayef_ladder
 * clock gating
 * Every clock is gated with en, so that no comparator, driver or register toggles in
 * power-down when the clocks are left running. Each gate is a NAND2 and an inverter.
-XMGC1 clk_b    ckcmp gate_clk vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    ; stacked pair, minimum
-XMGC2 gate_clk en    vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    ; same as XMGC1
-XMGC3 clk_b    ckcmp vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    ; minimum
-XMGC4 clk_b    en    vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    ; same as XMGC3
-XMGC5 clk      clk_b vss      vss sky130_fd_pr__nfet_01v8     w=1.3  l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18    ; seven 4 um tails and their precharge, about 70 fF, as the kit and2_2
-XMGC6 clk      clk_b vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58    ; as the kit and2_2, off in power-down
+XMGC1 clk_b    ckcmp gate_clk vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58    ; stacked pair, drives the 8 um output stage
+XMGC2 gate_clk en    vss      vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58    ; same as XMGC1
+XMGC3 clk_b    ckcmp vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58    ; 1 um, as strong as the nfet stack
+XMGC4 clk_b    en    vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58    ; same as XMGC3
+XMGC5 clk      clk_b vss      vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58    ; seven 4 um tails and their precharge, about 70 fF
+XMGC6 clk      clk_b vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58 ps=13.16   ; 0.23 ns edge into the tails at ss_cold, off in power-down
 XMGD1 dac_b    p1d   gate_dac vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58    ; stacked pair
-XMGD2 gate_dac en    vss      vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58    ; same as XMGD1
+XMGD2 gate_dac en    vss      vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58    ; static, wide to shorten the stack
 XMGD3 dac_b    p1d   vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=1.5  l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58    ; drives the 3.5 um output nfet
 XMGD4 dac_b    en    vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=1.5  l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58    ; same as XMGD3
 XMGD5 dac      dac_b vss      vss sky130_fd_pr__nfet_01v8     w=3.5  l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58    ; 14 driver pull-ups and the shared foot, about 70 fF
-XMGD6 dac      dac_b vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58 ps=13.16   ; off in power-down
+XMGD6 dac      dac_b vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=8    l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58 ps=17.16   ; dac 0.2 ns after p1d at ss_cold, off in power-down
 XMGR1 reg_b    ckreg gate_reg vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    ; stacked pair, minimum
 XMGR2 gate_reg en    vss      vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    ; same as XMGR1
 XMGR3 reg_b    ckreg vdd      vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    ; minimum
