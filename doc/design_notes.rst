@@ -571,3 +571,14 @@ give: p1d at p1 with the old comparator read 440 ppm, and a DAC enabled as
 soon as p2 falls about 317 ppm. Moving 1 ns from phase 2 to phase 1 would
 take V to about 122 ppm. The row needs a faster OTA2 or wider refn switches
 in the drawn array.
+
+The faster comparator clock also mended most of what the review of section 3
+of ``doc/design_review.rst`` found in the quantizer (R12). With the 0.67 ns
+edge the comparators in the running loop read V as if their thresholds were
+1.3 to 1.4 times too wide, because their kickback pulled the V lines' common
+mode from 0.88 V to 0.80 V while the ladder taps held 0.9 V. In the nominal
+tt trim record the decisions that differ from an ideal flash on the held V
+fell from 14 of 20 to 0 of 20, and E from 128 mV to 51 mV rms (43 mV is
+ideal). At ss_cold 22 of 46 still differ (E of 86 mV rms). With E smaller the
+b fit has less to work with, and the standard error of b of the nominal tt
+record rose from 0.047 % to 0.076 %.
