@@ -382,10 +382,14 @@ showed with a case are listed in the following table.
        the V lines from 0.88 V to 0.80 V during the decision while the ladder
        taps hold 0.9 V, so the two input pairs of each comparator work at
        different common modes (V of 207 mV was read below the 150 mV
-       threshold). This was seen in one cycle and not yet tested by a change.
-       The quantizer block bench drives its inputs from 50 ohm and meets
-       trip points within 4 mV, so it does not show this.
-     - None yet; listed on ``signoff/pending`` as ``quantizer_thresholds``.
+       threshold). This was seen in one cycle. The quantizer block bench
+       drives its inputs from 50 ohm and meets trip points within 4 mV, so it
+       does not show this. The faster comparator clock of design notes
+       section 1.14 (a 0.23 ns edge against 0.67 ns) brought the tt record
+       of the nominal sample to 0 misreadings in 20 and E to 51 mV rms, but
+       the ss_cold record still misreads 22 of 46 (E of 86 mV rms), and that
+       cause is not traced yet.
+     - Partly. Listed on ``signoff/pending`` as ``quantizer_thresholds``.
 
 The reviewer also found sound, by simulation, the designed trim step (0.2007 %
 a code at tt from 52-cycle windows at codes 1000 and 1111), the 26-cycle
