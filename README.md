@@ -72,52 +72,49 @@ The modulator's benches simulate the drawn array as extracted by Magic
 (capacitance only) with every other block from its schematic, in ngspice with
 the kit's models. The figures below come from `signoff sim
 signoff/cayef.toml BENCH --corner C` runs made on 2026-12-20 on the circuits
-of commit a5d3d3e, unless a row names another run.
+of commit 90f93b2, unless a row names another commit.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| dc_typical, DC error of the 64-output mean | 0.5 % FS | 0.260 | | | met |
-| dc, DC error at every corner | 0.5 % FS | 0.260 | 0.175 | 0.178 | met |
-| active_power at xdc -0.09 | 7 mW | 6.92 | (4.31) | (10.57) | met (tt is judged) |
+| dc_typical, DC error of the 64-output mean | 0.5 % FS | 0.107 | | | met |
+| dc, DC error at every corner | 0.5 % FS | 0.107 | 0.166 | 0.118 | met |
+| active_power at xdc -0.09 | 7 mW | 6.951 | (4.33) | (10.60) | met (tt is judged) |
 | wake_ready, ready after pd release | 2000 ns | 850.2 | 850.5 | 850.1 | met, and the 1000 ns stretch |
-| wake_dc, first 64 outputs after ready | 0.5 % FS | 0.156 | 0.109 | 0.097 | met |
-| wake_deviation (project), largest output distance after ready | 2 LSB | 1.367 | 1.367 | 1.367 | met |
-| settle_v_stage (project), V error at the sampling instant | 120 ppm | 41 | 190 | 4 | open, ss_cold |
-| settle_e_stage (project), E error at the sampling instant | 120 ppm | 28 | 179 | 55 | open, ss_cold |
-| ota_a0, OTA gain at the common mode | 70 dB | 82.8 | 83.2 | 81.2 | met |
-| ota_a0_swing, OTA gain at the swing ends | 70 dB | 80.9 | 80.5 | 78.9 | met |
-| pm_v_stage and pm_e_stage | 60 deg | 82.2, 85.4 | 93.8, 97.5 | 80.4, 84.2 | met |
-| cm_pm_v_stage and cm_pm_e_stage | 60 deg | 102.1, 103.8 | 101.1, 106.4 | 102.0, 103.9 | met |
-| bias_startup | 500 ns | 166 | 179 | 149 | met |
-| standby_current (ff_hot) | 5 uA | | | 0.104 | met |
-| b_trimmed, 8 mismatch samples | 0.995 to 1.005 | refused fit | | | open |
+| wake_dc, first 64 outputs after ready | 0.5 % FS | 0.097 | 0.133 | 0.097 | met |
+| wake_deviation (project), largest output distance after ready | 2 LSB | 1.633 | 1.367 | 1.633 | met |
+| settle_v_stage (project), V error at the sampling instant | 120 ppm | 49 | 38 | 15 | met |
+| settle_e_stage (project), E error at the sampling instant | 120 ppm | 69 | 460 | 61 | open, ss_cold |
+| ota_a0, OTA gain at the common mode (commit a5d3d3e) | 70 dB | 82.8 | 83.2 | 81.2 | met |
+| ota_a0_swing, OTA gain at the swing ends (commit a5d3d3e) | 70 dB | 80.9 | 80.5 | 78.9 | met |
+| pm_v_stage and pm_e_stage (commit ec2748a) | 60 deg | 82.7, 85.5 | 93.1, 97.8 | 80.7, 84.3 | met |
+| cm_pm_v_stage and cm_pm_e_stage (commit ec2748a) | 60 deg | 102.0, 103.7 | 100.9, 106.3 | 101.9, 103.8 | met |
+| az_pm_v_stage and az_pm_e_stage (project), in autozero (commit ec2748a) | 60 deg | 73.4, 70.8 | 87.9, 67.6 | 69.1, 70.3 | met |
+| bias_startup (commit a5d3d3e) | 500 ns | 166 | 179 | 149 | met |
+| standby_current (ff_hot) | 5 uA | | | 0.081 | met |
+| b_trimmed, 8 mismatch samples (commit ec2748a) | 0.995 to 1.005 | 0.9994 to 1.0007 | refused fit | 0.9984 (nominal) | open, ss_cold |
 
 The dc levels at the three corners read as follows.
 
 | xdc (V) | -0.27 | -0.09 | 0.04 | 0.25 |
 |---|---|---|---|---|
-| Error (% FS), tt | 0.156 | 0.052 | 0.123 | 0.260 |
-| Error (% FS), ss_cold | 0.175 | 0.114 | 0.099 | 0.095 |
-| Error (% FS), ff_hot | 0.073 | 0.019 | 0.135 | 0.178 |
+| Error (% FS), tt | 0.002 | 0.031 | 0.099 | 0.107 |
+| Error (% FS), ss_cold | 0.085 | 0.007 | 0.076 | 0.166 |
+| Error (% FS), ff_hot | 0.010 | 0.031 | 0.064 | 0.118 |
 
-b is not yet signed off. The fit (tcl/bgain.tcl) now carries an alternating
-offset and one g2 for each of the two CE banks, and refuses b whose standard
-error exceeds 0.1 % (doc/design_review.rst, section 2). On the nominal sample
-at tt (`signoff sim signoff/cayef.toml trim --corner tt --samples 0`) it
-refuses the search record: the V residual is 0.075 mV rms, but the E residual
-is 0.198 mV against 0.1 mV, and the standard error of b is 0.17 %. OTA2's
-autozero loop rings in phase 2, and the trim deck's 0.5 ns step cap leaves
-that ring undamped, so the records carry a memory of the previous E (design
-notes, section 1.12). On an earlier design of the same day (commit 3e06f94,
-before the OTA was given more current, with a fit that had the alternating
-offset only) the same bench
-fitted and read b of 0.9987 at code 1000 and 1.0003 at the chosen code 1001.
-In the clean-clone CI run of commit 4e28344 the 8 mismatch samples read V
-residuals of 0.057 to 0.093 mV, so the bank terms and the separated CE banks
-took the V fit under its limit, but E residuals of 0.17 to 0.45 mV refused
-seven of them and the standard error of b (0.105 %) the eighth. At ss_cold
-both stages still miss the settling rows. That run took 35 minutes on 8 cores
-and about 251 CPU minutes (doc/simulation_cost.rst).
+b is measured by the trim bench (benches/trim.tcl) from fits of the
+closed-loop records (tcl/bgain.tcl): b at code 1000 at tt, the code set from
+the designed step of 0.2 % a code, then b at the corner with code 1000 and
+the chosen code in 26-cycle windows. Each OTA has a damper
+(spice/cayef_damper.spice) that loads its outputs only during autozero, which
+removed the ring that had left a memory of E(n-1) in every record (design
+notes, sections 1.12 and 1.13). On commit ec2748a the 8 mismatch samples at tt
+chose code 0110 and read b_untrimmed of 1.0038 to 1.0053 and b_trimmed of
+0.9994 to 1.0007 (`signoff sim signoff/cayef.toml trim --corner tt --samples
+8`), and the nominal sample read 0.9984 at ff_hot. On commit 90f93b2 the
+nominal sample reads b_trimmed 0.9995 at tt. At ss_cold the fit refuses the
+records (E residual 0.49 mV, V 0.20 mV), because the E stage still settles
+late there (E 460 ppm) and the quantizer still misreads V (doc/design_review.rst,
+R12). The CPU time of a CI run is over its budget (doc/simulation_cost.rst).
 
 The drawn array (`signoff run signoff/cayef_array.toml`, 2026-12-20) is DRC
 clean in KLayout and Magic, matches its schematic (380 devices, 66 ports),
