@@ -359,8 +359,9 @@ showed with a case are listed in the following table.
      - medium
      - b after trim is measured at every corner and not predicted. The
        codes chosen at tt are 0110 for all 8 samples (signoff sim
-       signoff/cayef.toml trim --corner tt --samples 8, commit ec2748a),
-       two codes from 1000, where the budget closes. A code near either end
+       signoff/cayef.toml trim --corner tt --samples 8, commit ec2748a), and
+       0101 to 0111 in the CI run of commit 8cc53e3, one to three codes from
+       1000, where the budget closes. A code near either end
        of the range would need the budget again.
      - ``b_trimmed``.
    * - R11
@@ -387,8 +388,14 @@ showed with a case are listed in the following table.
        does not show this. The faster comparator clock of design notes
        section 1.14 (a 0.23 ns edge against 0.67 ns) brought the tt record
        of the nominal sample to 0 misreadings in 20 and E to 51 mV rms, but
-       the ss_cold record still misreads 22 of 46 (E of 86 mV rms), and that
-       cause is not traced yet.
+       the ss_cold record still misreads 22 of 46 (E of 86 mV rms). There the
+       misreadings fall at the outer thresholds (V of -356 mV read above
+       -300 mV, -468 mV above -450 mV, while V stayed below the threshold
+       through the decision). At those thresholds two of each comparator's
+       four input devices sit near their threshold voltage at ss_cold, so the
+       decision rests on one device of each pair and follows the common-mode
+       difference between the V lines and the ladder taps. This reading of
+       the record was not yet tested by a change.
      - Partly. Listed on ``signoff/pending`` as ``quantizer_thresholds``.
 
 The reviewer also found sound, by simulation, the designed trim step (0.2007 %

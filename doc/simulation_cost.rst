@@ -342,32 +342,68 @@ A search taken from stage benches, which the model needs as well, would
 remove those minutes and leave about 240, so r would still have to fall by
 about a sixth.
 
-4. Measured CI run
-==================
+4. Measured CI runs
+===================
 
-The clean-clone run of commit 4e28344 (``bash .ci/run`` with CI=true and an
-empty HOME on a fresh clone, with a read-only copy of the shared folder beside
-it, 8 cores, 2026-12-20) was timed with ``/usr/bin/time``. Its figures are
-given in the following table.
+Two clean-clone runs (``bash .ci/run`` with CI=true and an empty HOME on a
+fresh clone, with a read-only copy of the shared folder beside it, 8 cores,
+2026-12-20) were timed with ``/usr/bin/time``. Their figures are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Commit 4e28344
+     - Commit 8cc53e3
    * - Wall time
      - 35 min 5 s
+     - 50 min 45 s
    * - CPU time (user and system, .ci/run and every process it waited for)
      - 15,051 s, about 251 min
+     - 21,238 s, about 354 min
    * - Spec stage of ``signoff run signoff/cayef.toml``
      - 1,998 s of wall time
+     - 2,941 s of wall time
    * - Trim bench
      - all 24 runs ended at the tt search, which the fit refused
+     - every run simulated its search and its corner record; the 8 ss_cold
+       runs ended at the fit of the corner record
 
-The run is over the 200 CPU minutes that a 2-core CI machine allows, by about
-a quarter, while the trim bench still stops at its search. Its OTAs draw
-about 28 % more current than those of section 1 (1.80 mA against 1.40 mA an
-OTA at tt), and r was not measured again. Once the
-search fits, the corner records come on top. The search at tt repeats at
-every corner of a sample, and cutting that repeat is the largest saving in
-reach.
+In the run of commit 8cc53e3 each run of the spec stage took one core and no
+more than eight ran at once, so the wall time of its runs, summed over a
+bench, approximates the CPU time of that bench. The sums are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Summed wall time (min)
+   * - trim
+     - 24
+     - 222
+   * - dc
+     - 12
+     - 72
+   * - wake
+     - 3
+     - 36
+   * - settle
+     - 3
+     - 12
+   * - standby
+     - 1
+     - 6
+   * - bias, loop, ota_gain
+     - 9
+     - 5
+
+The run of commit 8cc53e3 is over the 200 CPU minutes that a 2-core CI
+machine allows by about three quarters, and the trim bench alone is over it.
+A trim run costs about 6.2 s to 6.4 s of CPU a cycle with the dampers
+(doc/design_review.rst, R9), and the 16 searches at tt that repeat for the
+ss_cold and ff_hot runs cost about 60 of its 222 minutes. Taking the search
+and b_untrimmed from the stage benches that the model needs would save about
+100 minutes, and r must still fall by about a fifth.

@@ -91,7 +91,8 @@ of commit 90f93b2, unless a row names another commit.
 | az_pm_v_stage and az_pm_e_stage (project), in autozero (commit ec2748a) | 60 deg | 73.4, 70.8 | 87.9, 67.6 | 69.1, 70.3 | met |
 | bias_startup (commit a5d3d3e) | 500 ns | 166 | 179 | 149 | met |
 | standby_current (ff_hot) | 5 uA | | | 0.081 | met |
-| b_trimmed, 8 mismatch samples (commit ec2748a) | 0.995 to 1.005 | 0.9994 to 1.0007 | refused fit | 0.9984 (nominal) | open, ss_cold |
+| b_trimmed, 8 mismatch samples (CI run of commit 8cc53e3) | 0.995 to 1.005 | 0.9971 to 1.0011 | refused fit | 0.9958 to 1.0001 | open, ss_cold |
+| b_untrimmed, 8 mismatch samples (CI run of commit 8cc53e3) | reported | 1.0029 to 1.0052 | refused fit | 1.0017 to 1.0033 | printed |
 
 The dc levels at the three corners read as follows.
 
@@ -107,14 +108,19 @@ the designed step of 0.2 % a code, then b at the corner with code 1000 and
 the chosen code in 26-cycle windows. Each OTA has a damper
 (spice/cayef_damper.spice) that loads its outputs only during autozero, which
 removed the ring that had left a memory of E(n-1) in every record (design
-notes, sections 1.12 and 1.13). On commit ec2748a the 8 mismatch samples at tt
-chose code 0110 and read b_untrimmed of 1.0038 to 1.0053 and b_trimmed of
-0.9994 to 1.0007 (`signoff sim signoff/cayef.toml trim --corner tt --samples
-8`), and the nominal sample read 0.9984 at ff_hot. On commit 90f93b2 the
-nominal sample reads b_trimmed 0.9995 at tt. At ss_cold the fit refuses the
-records (E residual 0.49 mV, V 0.20 mV), because the E stage still settles
-late there (E 460 ppm) and the quantizer still misreads V (doc/design_review.rst,
-R12). The CPU time of a CI run is over its budget (doc/simulation_cost.rst).
+notes, sections 1.12 and 1.13). In the clean-clone CI run of commit 8cc53e3
+the 8 mismatch samples chose codes 0101 to 0111 at tt and read b_trimmed of
+0.9971 to 1.0011 at tt and 0.9958 to 1.0001 at ff_hot. At ss_cold the fit
+refuses every record (E residuals of 0.33 to 0.57 mV, V of 0.12 to 0.24 mV,
+against 0.1 mV), because the E stage still settles late there (E 460 ppm)
+and the quantizer still misreads V (doc/design_review.rst, R12).
+
+That run (`bash .ci/run` with CI=true and an empty HOME on a fresh clone, 8
+cores) passed: 53 of 53 tests, 13 planted bugs caught, `signoff run
+signoff/cayef.toml` SIGNOFF OPEN with every miss on `signoff/pending`, and
+`signoff run signoff/cayef_array.toml` SIGNOFF PASS. It took 50 min 45 s and
+about 354 CPU minutes, over the 200 CPU minutes that CI allows on a 2-core
+machine (doc/simulation_cost.rst).
 
 The drawn array (`signoff run signoff/cayef_array.toml`, 2026-12-20) is DRC
 clean in KLayout and Magic, matches its schematic (380 devices, 66 ports),
