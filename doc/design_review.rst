@@ -391,11 +391,15 @@ showed with a case are listed in the following table.
        the ss_cold record still misreads 22 of 46 (E of 86 mV rms). There the
        misreadings fall at the outer thresholds (V of -356 mV read above
        -300 mV, -468 mV above -450 mV, while V stayed below the threshold
-       through the decision). At those thresholds two of each comparator's
-       four input devices sit near their threshold voltage at ss_cold, so the
-       decision rests on one device of each pair and follows the common-mode
-       difference between the V lines and the ladder taps. This reading of
-       the record was not yet tested by a change.
+       through the decision). A 30-cycle copy of the ss_cold deck with the
+       comparator nodes saved shows the V lines' common mode falling from
+       0.88 V to 0.82 V while the comparators fire, against 3 mV on the
+       ladder taps, and the outer comparators (thresholds of -450, -300, +300
+       and +450 mV) deciding on the wrong side in 7 of 18 cycles. At those
+       thresholds two of each comparator's four input devices sit near their
+       threshold voltage at ss_cold, so the decision rests on one device of
+       each pair and follows the common-mode difference between the V lines
+       and the taps. No change has tested this yet.
      - Partly. Listed on ``signoff/pending`` as ``quantizer_thresholds``.
 
 The reviewer also found sound, by simulation, the designed trim step (0.2007 %
