@@ -399,7 +399,10 @@ showed with a case are listed in the following table.
        thresholds two of each comparator's four input devices sit near their
        threshold voltage at ss_cold, so the decision rests on one device of
        each pair and follows the common-mode difference between the V lines
-       and the taps. No change has tested this yet.
+       and the taps. A diagnostic copy with an ideal 1 pF from each V line
+       to ground, which is not a fix because it loads the V stage, cut the
+       common-mode drop to about 20 mV, and 2 of 8 outer decisions were
+       still wrong (one by 41 mV), so the kick explains only part of it.
      - Partly. Listed on ``signoff/pending`` as ``quantizer_thresholds``.
 
 The reviewer also found sound, by simulation, the designed trim step (0.2007 %
