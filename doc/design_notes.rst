@@ -471,8 +471,9 @@ the same deck, at about 50 % more CPU time.
 
 The loop bench now also breaks each OTA's loop in its autozero network (OTA1
 in the network of phase 1, OTA2 in that of phase 2). With a negligible load
-on the outputs (a 1 um square capacitor behind W 4 switches) the margin was 22 deg for OTA2 at 597 MHz and 35 deg for OTA1 at
-568 MHz at tt (copies of the loop deck, 2026-12-20). A damper
+on the outputs (a 1 um square capacitor behind W 4 switches) the margin was
+22 deg for OTA2 at 597 MHz and 35 deg for OTA1 at 568 MHz at tt (copies of
+the loop deck, 2026-12-20). A damper
 (``spice/cayef_damper.spice``) puts a capacitor across the outputs through
 lvt transmission gates only while the autozero switch is closed. It holds the
 autozero level, which repeats every cycle, so it carries no signal between
@@ -529,9 +530,10 @@ on OTA2 only, tt) read b of 1.0022 in the window of cycles 4 to 26 against
 1.0039 over cycles 4 to 70, while the windows of cycles 8 to 30 and 12 to 34
 read 1.0044 and 1.0043 with standard errors of 0.059 % and 0.037 %. Three
 other tt records of damper variants moved the same way, by 0.07 % to 0.32 %,
-when their window start went from cycle 4 to cycle 8. Each window of the trim bench therefore starts at cycle
-8, four cycles after the S/H reset ends, or at the code switch, and holds 26
-cycles, of which the fit skips the first four.
+when their window start went from cycle 4 to cycle 8. Each window of the
+trim bench therefore starts at cycle 8, four cycles after the S/H reset
+ends, or at the code switch, and holds 26 cycles, of which the fit skips the
+first four.
 
 Windows of this length carry standard errors of b of 0.03 % to 0.08 %, so a
 step measured between codes 1000 and 1100 in two such windows is uncertain by
