@@ -584,3 +584,23 @@ fell from 14 of 20 to 0 of 20, and E from 128 mV to 51 mV rms (43 mV is
 ideal). At ss_cold 22 of 46 still differ (E of 86 mV rms). With E smaller the
 b fit has less to work with, and the standard error of b of the nominal tt
 record rose from 0.047 % to 0.076 %.
+
+1.15 Open at ss_cold
+--------------------
+
+The OTA2 damper makes the E stage worse at ss_cold. The review of section 3
+of ``doc/design_review.rst`` (R7) ran the 60-cycle ss_cold corner deck of the
+trim bench with and without the dampers (commit ec2748a) and read E residuals
+of 0.514 and 0.422 mV against 0.117 and 0.080 mV, with a memory of 0.40 % of
+V(n-1) in E. At ss_cold the DAC levels still arrive late in phase 1, so the
+autozeroed node still moves late in the phase, and the damped loop follows it
+less closely. The damper stays, because without it the tt and ff_hot records
+keep the ring of section 1.12 and no b is measured at any corner. The cause
+is to be removed at the DAC and OTA2 (section 1.14), not in the damper.
+
+In the clean-clone CI runs of commits 8cc53e3 and a52bb4f the ss_cold corner
+deck of mismatch sample 7 found no operating point by gmin or source stepping
+and went on to a transient operating point, and the trim run gave no b for
+that sample. A rerun of the same deck by hand was stopped after 120 s still
+in that state. The cause was not traced. Hand runs in section 1.11 met a
+BSIM error on XD2 of the OTA at ss_cold, which may be the same device.
