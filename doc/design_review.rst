@@ -216,6 +216,12 @@ severity, the fix, and the test or run that covers it. A row whose cover is
        0.5 ns step cap.
      - ``az_pm_v_stage`` and ``az_pm_e_stage`` (loop bench), the E residual
        of the ``b_trimmed`` records.
+   * - 20
+     - The SNDR row was listed only as not built, although transistors fail it
+       at ss_cold, and no document named the input of the b records.
+     - medium
+     - ``signoff/pending`` and the README state both.
+     - No test; documents only.
 
 2. Review of the changed b fit
 ==============================

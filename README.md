@@ -103,9 +103,12 @@ The dc levels at the three corners read as follows.
 | Error (% FS), ff_hot | 0.010 | 0.031 | 0.064 | 0.118 |
 
 b is measured by the trim bench (benches/trim.tcl) from fits of the
-closed-loop records (tcl/bgain.tcl): b at code 1000 at tt, the code set from
-the designed step of 0.2 % a code, then b at the corner with code 1000 and
-the chosen code in 26-cycle windows. Each OTA has a damper
+closed-loop records (tcl/bgain.tcl), driven by a busy input of 0.28 V peak
+differential, within -6 dBFS; at ff, 1.62 V, 85 C larger inputs lower the
+fitted b, because the OTA loses gain at its swing ends there
+(crossed_ff_low_hot). The bench measures b at code 1000 at tt, sets the code
+from the designed step of 0.2 % a code, then measures b at the corner with
+code 1000 and the chosen code in 26-cycle windows. Each OTA has a damper
 (spice/cayef_damper.spice) that loads its outputs only during autozero, which
 removed the ring that had left a memory of E(n-1) in every record (design
 notes, sections 1.12 and 1.13). In the clean-clone CI run of commit 8cc53e3
@@ -130,7 +133,8 @@ against 0.99 to 1.01. Its planted layout fault is caught by LVS.
 
 The block benches at the crossed corners are in doc/crossed_corners.rst. No
 thermal noise figure is given yet: the .noise estimate belongs to the model,
-which is not built.
+which is not built. On transistors the circuit fails the SNDR row at ss_cold
+(signoff/pending).
 
 ## 3. Set-up and use
 
