@@ -123,7 +123,10 @@ cores) passed: 53 of 53 tests, 13 planted bugs caught, `signoff run
 signoff/cayef.toml` SIGNOFF OPEN with every miss on `signoff/pending`, and
 `signoff run signoff/cayef_array.toml` SIGNOFF PASS. It took 50 min 45 s and
 about 354 CPU minutes, over the 200 CPU minutes that CI allows on a 2-core
-machine (doc/simulation_cost.rst).
+machine. The clean-clone run of commit d8b09c9 (2026-12-21), with the same
+decks, passed with the same results in 39 min 3 s and about 138 CPU minutes,
+on a host on which the trim, dc and wake benches ran 2.2 to 2.7 times
+faster (doc/simulation_cost.rst).
 
 The drawn array (`signoff run signoff/cayef_array.toml`, 2026-12-20) is DRC
 clean in KLayout and Magic, matches its schematic (380 devices, 66 ports),
