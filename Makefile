@@ -33,7 +33,7 @@ run: extract
 draws:
 	tclsh scripts/mismatch_draw.tcl $(HEADER)
 
-# block benches at the crossed corners, outside CI
+# every block bench at the crossed corners, by hand; CI signs off their rows
 crossed:
 	tclsh scripts/crossed.tcl
 

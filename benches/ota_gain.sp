@@ -50,6 +50,12 @@ Bcm    cm_dc   0       v = v(xota.vbn) + 30 * ((v(outp) + v(outn)) / 2 - v(vcm))
 Rcs    cm_dc   cm_l    1m
 Lcm    cm_l    xota.cmfb 1e9
 
+* Starting guesses for the outputs. Without them the operating point at the low
+* swing end failed gmin and source stepping at ss, 1.62 V, -40 C with low
+* resistors and capacitors, and the transient fallback left both outputs at
+* 1.55 V.
+.nodeset v(outp)={0.9 + swing} v(outn)={0.9 - swing}
+
 * load, about the E-stage network
 Clp    outp    0       1p
 Cln    outn    0       1p

@@ -7,10 +7,8 @@ CAYEF crossed corners
 
 The locked corners pair slow devices with the low supply and the cold end,
 and fast devices with the high supply and the hot end. Each block's shortest
-bench was also run once at four crossings that the specification's ranges
-allow, outside CI, with ``make crossed`` (``scripts/crossed.tcl`` runs
-``signoff sim signoff/crossed/cayef_crossed.toml BENCH --corner C`` for each
-bench and corner). The corners are given in the following table.
+bench is also run at four crossings that the specification's ranges allow,
+given in ``signoff/cayef_crossed.toml`` and in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -41,17 +39,27 @@ bench and corner). The corners are given in the following table.
      - 85
      - high
 
-The runs were made on 2026-12-20 with the second OTA, the hand-written clock
-generator and DAC drivers, and the second drawn array (its extraction, in the
-loop bench), as committed before the runs. The whole-modulator benches (dc,
-wake, settle and trim) were not run at these corners, and the quantizer bench
-(which runs with a tight truncation tolerance) was stopped unfinished after 18
-minutes at each corner, so the quantizer has no crossed-corner figure yet.
+CI signs off the rows of that configuration: the loop margins, the OTA gains
+and the bias start-up, with the same limits as at the locked corners. ``make
+crossed`` (``scripts/crossed.tcl``) runs every bench of the configuration by
+hand, with ``signoff sim signoff/cayef_crossed.toml BENCH --corner C`` for
+each bench and corner; the clock generator, comparator and quantizer benches
+have no row there. The whole-modulator benches (dc, wake, settle and trim)
+are not run at the crossings.
+
+All benches were run at the four crossings on 2026-12-21 on the circuits of
+commit 19c4546, the array extracted. The failures found there are in section
+1.16 of ``doc/design_notes.rst``. The loop, ota_gain and bias benches were run
+again after the mends (damper pfet switches of W 40, dampers and output loads
+in the bias bench, starting guesses in the OTA bench); the clock generator,
+comparator and quantizer benches do not contain the parts that changed.
 
 2. Results
 ==========
 
-The figures below are from the schematic of each block, the array extracted.
+The figures are from the schematic of each block, the array extracted. Where
+a figure changed with the mends, the table gives it as committed before and
+after.
 
 .. list-table::
    :header-rows: 1
@@ -61,76 +69,111 @@ The figures below are from the schematic of each block, the array extracted.
      - ss_high_cold
      - ss_cold_rc_low
      - ff_hot_rc_high
-   * - loop, smallest of the four phase margins (deg)
-     - 87.1
-     - 85.4
-     - 90.5
-     - 86.2
+   * - loop, smallest of the differential and CMFB margins (deg)
+     - 82.8
+     - 81.4
+     - 88.4
+     - 82.7
+   * - loop, OTA1 in autozero (deg), before and after
+     - 72.6, 70.2
+     - 75.4, 74.9
+     - 73.9, 80.4
+     - 74.8, 73.8
+   * - loop, OTA2 in autozero (deg), before and after
+     - 67.8, 68.3
+     - 75.4, 75.4
+     - **56.0**, 61.5
+     - 78.1, 77.1
    * - loop, V-stage crossover (MHz)
-     - 126
-     - 111
-     - 176
-     - 84
+     - 209
+     - 189
+     - 351
+     - 144
    * - ota_gain, A0 at the common mode (dB)
-     - 72.6
-     - 77.2
-     - 76.6
-     - 74.7
+     - 77.1
+     - 83.4
+     - 82.6
+     - 80.8
    * - ota_gain, A0 at the swing ends (dB)
-     - **52.5**
-     - 75.7
-     - 72.5
-     - 73.6
+     - **54.8**
+     - 82.2
+     - 77.4
+     - 79.6
    * - ota_gain, gm (mS)
-     - 5.49
-     - 5.23
-     - 6.78
-     - 4.04
-   * - bias, start-up (ns)
-     - 122
-     - 119
-     - 131
-     - 116
+     - 9.87
+     - 9.56
+     - 12.31
+     - 7.34
+   * - bias, start-up (ns), before and after
+     - 159.8, 159.1
+     - 163.5, 159.4
+     - **760.6**, 165.8
+     - 160.5, 158.6
    * - clockgen, smallest phase gap (ns)
-     - 0.67
-     - 0.57
-     - 0.86
-     - 0.52
+     - 0.695
+     - 0.505
+     - 0.756
+     - 0.523
    * - clockgen, early-edge lead (ns)
-     - 0.40 to 0.48
-     - 0.24 to 0.25
-     - 0.31 to 0.35
-     - 0.32 to 0.36
+     - 0.438 to 0.509
+     - 0.250 to 0.271
+     - 0.333 to 0.371
+     - 0.355 to 0.382
    * - clockgen, largest 10 to 90 % edge (ns)
-     - 0.29
-     - 0.18
-     - 0.26
-     - 0.21
+     - 0.293
+     - 0.184
+     - 0.263
+     - 0.210
    * - comparator, slowest decision at 1 mV (ns)
-     - 0.42
-     - 0.54
-     - 0.86
-     - 0.33
+     - 0.377
+     - 0.484
+     - 0.780
+     - 0.291
+   * - quantizer, largest trip error (mV)
+     - 3.85
+     - 3.85
+     - 11.39
+     - 7.57
+   * - quantizer, slowest decision (ns)
+     - 0.596
+     - 0.627
+     - 0.999
+     - 0.464
+   * - quantizer, DAC errors
+     - 0
+     - 0
+     - 0
+     - 0
+
+The ota_gain figure at ss_cold_rc_low before the mend was 77.4 dB as well,
+but its low swing end was read at a failed operating point (design notes
+1.16); the loop, ota_gain and bias figures after the mends are those of
+``signoff run signoff/cayef_crossed.toml`` on the work tree of the change.
 
 3. Findings
 ===========
 
-The OTA loses its gain at the ends of the V-stage swing at ff_low_hot. There
-the fast devices and the 85 C bias current (1.61 mA an OTA) leave the output
-stack 89 mV short of saturation at the ends of a 0.26 V swing a side from a
-1.62 V supply, and A0 falls to 52.5 dB against the 70 dB of the project's
-``ota_a0_swing`` row. The case stays on ``signoff/pending`` as
-``crossed_ff_low_hot`` until the OTA is mended. The early-edge lead of the
-clock generator leaves its design window of 0.25 ns to 0.45 ns at
-ff_low_hot (0.48 ns) and at ss_high_cold (0.24 ns). Both leads keep the top
-plates open before the bottom plates, which is what bottom-plate sampling
-needs, so no change was made. Every other figure holds at all four crossings.
+Three failures were mended. The bias bench's OTAs rang because the bench
+left their outputs bare, and the bench now loads them as the core does. OTA2's
+autozero margin at ss_cold_rc_low read 56.0 deg, and the damper's pfet
+switches went from W 32 to W 40, which gives 61.5 deg there and lowers no
+autozero margin at the locked corners by more than 1.4 deg. The OTA bench's low
+swing end failed to converge at ss_cold_rc_low and now starts from guesses.
 
-Later design changes were run again at the crossings where they bear on a
-finding. With the OTA of 1.16 mA tail, ``signoff sim
-signoff/crossed/cayef_crossed.toml ota_gain --corner ff_low_hot``
-(2026-12-20) read A0 of 77.2 dB at the common mode and 54.8 dB at the swing
-ends (margin -106 mV), so the finding stands. With the clock generator of
-section 1.10 of the design notes the clockgen bench read early-edge leads of
-0.438 ns at ff_low_hot and 0.249 ns at ss_high_cold, and gaps of 0.505 ns or
-more at both.
+The OTA's gain at the swing ends stays at 54.8 dB at ff_low_hot against the
+70 dB of ``ota_a0_swing``, because its PMOS output stack is 107 mV short of
+saturation at the top of the swing there. Three attempts, recorded in
+``signoff/attempts/``, show it out of reach within the active-power limit and
+the autozero margins (design notes 1.16), and the row stays on
+``signoff/pending``.
+
+The quantizer's trip points spread at ss_cold_rc_low and ff_hot_rc_high: the
+outer thresholds (plus and minus 450 mV) trip 11.4 mV and 7.6 mV wide, about
+2.5 % and 1.7 % of the threshold, against 3.9 mV at the other corners. No
+row judges the trip points; their reading in the running loop at ss_cold is
+the open case ``quantizer_thresholds``. The clock generator's early-edge lead
+leaves its design window of 0.25 ns to 0.45 ns at ff_low_hot (0.509 ns) and
+reaches its lower end at ss_high_cold (0.250 ns). Both leads keep the top
+plates open before the bottom plates, which is what bottom-plate sampling
+needs, so no change was made. Every other figure holds at all four
+crossings.

@@ -604,3 +604,98 @@ and went on to a transient operating point, and the trim run gave no b for
 that sample. A rerun of the same deck by hand was stopped after 120 s still
 in that state. The cause was not traced. Hand runs in section 1.11 met a
 BSIM error on XD2 of the OTA at ss_cold, which may be the same device.
+
+1.16 Crossed corners
+--------------------
+
+The block benches were run again at the four crossed corners of
+``signoff/cayef_crossed.toml`` on the circuits of commit 19c4546 (``make
+crossed`` and ``signoff sim signoff/cayef_crossed.toml BENCH --corner C``,
+2026-12-21; doc/crossed_corners.rst). Four things failed there.
+
+The bias bench read a start-up of 760.6 ns at ss_cold_rc_low (ss, 1.62 V, -40
+C, low resistors and capacitors) against 500 ns. The bench held both OTAs in
+their autozero connection with nothing on their outputs, and copies of the
+deck with the outputs saved showed both OTAs ringing with 0.26 V to 0.35 V
+differential at the three corners and 0.33 V at ss_cold_rc_low (at about 545
+MHz there), where the ring reached the sensed bias currents. In the core each
+OTA has its damper and the array on its outputs in autozero. At
+ss_cold_rc_low the copies with the dampers alone still rang at about 1.2 GHz
+with 0.12 V, and those with 1 pF on each output, with or without the dampers,
+did not ring. The bench now has both, and reads 146 ns to 179 ns at the three
+corners and the four crossings.
+
+The loop bench read OTA2's margin in autozero as 56.0 deg at ss_cold_rc_low
+against the 60 deg of ``az_pm_e_stage``. There the constant-gm bias gives
+OTA2 a gm of 12.3 mS (8.9 mS at ss_cold) and the damper capacitor is at its
+low corner, so the autozero loop crossed at 487 MHz. Copies of the damper
+read the results in the following table (loop bench at ss_cold_rc_low, and
+the settle bench at ss_cold, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Damper copy
+     - OTA2 in autozero at ss_cold_rc_low
+     - E at ss_cold (settle bench)
+   * - as committed (pfet switches W 32)
+     - 56.0 deg
+     - 460 ppm
+   * - capacitor 31 um square, about 2.1 pF
+     - 56.2 deg
+     - not run
+   * - nfet switches W 16
+     - 57.2 deg
+     - not run
+   * - pfet switches W 36
+     - not run
+     - 460 ppm
+   * - pfet switches W 40
+     - 61.5 deg
+     - 440 ppm
+   * - pfet switches W 44
+     - 63.9 deg
+     - 1,238 ppm
+   * - pfet switches W 48
+     - 66.0 deg
+     - 1,191 ppm
+
+At ss_cold_rc_low the loop crosses where the damper is mostly its switch
+resistance, so a larger capacitor does nothing and a lower resistance helps.
+With pfets of W 44 and W 48 the settle deck took another path through its
+codes (an E step of +25 mV and +15 mV against -103 mV to -110 mV), and E at
+ss_cold read about 0.61 mV against 0.21 mV. The pfets are now W 40: the loop
+bench reads OTA2 at 61.5 deg at ss_cold_rc_low and 69.7 to 73.6 deg at the
+three corners (71.1 at tt, against 70.8), and OTA1 at 68.1 to 91.2 deg at the
+three corners; the settle bench reads E of 73, 440 and 67 ppm at tt, ss_cold
+and ff_hot (69, 460 and 61 before), and the dc bench 6.954 mW at tt (6.951
+before). The margin at ss_cold_rc_low is thin, and a row of
+``signoff/cayef_crossed.toml`` now holds it in CI.
+
+The OTA bench's operating point at the low end of the swing failed gmin and
+source stepping at ss_cold_rc_low, and ngspice's transient fallback left both
+outputs at 1.55 V, so the bench printed a margin of -322 mV beside a gain
+read at a mirrored point. Starting guesses for the two outputs (``.nodeset``)
+now bring it to the same point as the high end (margin 59 mV, 77.4 dB); the
+other corners read as before.
+
+The OTA's gain at the ends of the V-stage swing is 54.8 dB at ff_low_hot (ff,
+1.62 V, 85 C, low resistors and capacitors) against 70 dB. At 1.62 V the top
+of the swing, 1.16 V, leaves 0.46 V for the PMOS source and its cascode.
+There the constant-gm bias runs the OTA at 1.26 times its tt current (2.27 mA
+against 1.80 mA), the two devices need 0.228 V and 0.198 V of vdsat, and the
+cascode-gate diode XB4 leaves XB5 in triode with vbpc at 0.11 V, so the
+output stack is 107 mV short of saturation. Three attempts are recorded in
+``signoff/attempts/`` as patches with their runs: an ideal cascode gate reads
+at most 61.9 dB; lower current density in the output stack at the same
+currents reads 72.5 dB but halves the fold pole (1,046 MHz to 528 MHz at tt),
+and the loop bench then reads 51.0 and 46.0 deg in autozero; with the
+cascodes kept to hold the fold pole it reads 68.9 dB, and with the W 40
+damper switches that attempt and a copy that reaches 71.0 dB read 55.9 and
+53.9 deg for OTA2 in autozero at ss_cold_rc_low. More OTA current is not in
+the active-power limit (6.954 mW of 7 mW at tt). The architecture's other
+remedy, a lower output common mode, also lowers the input common mode through
+the autozero switches: at 0.825 V the OTA bench at ss_cold read 103 mV across
+the tail against the 150 mV that the architecture asks. The row
+``ota_a0_swing`` of ``signoff/cayef_crossed.toml`` therefore stays unmet at
+54.8 dB, recorded as out of reach and listed on ``signoff/pending``.

@@ -333,6 +333,11 @@ The ss_cold and ff_hot runs were not timed.
      - 3
      - ota_gain at each corner
      - not timed
+   * - loop, ota_gain, bias at the crossed corners (``signoff/cayef_crossed.toml``)
+     - 4 each
+     - AC, and a 3 us start-up transient
+     - about 3 (2 min 34 s user and 10 s system for the whole ``signoff run``
+       by ``time``, 2026-12-21)
 
 The timed benches come to about 288 CPU minutes, against the 200 CPU minutes
 that a 2-core CI machine allows within its 120 minutes. The search at tt is

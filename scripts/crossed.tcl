@@ -5,7 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-set configuration signoff/crossed/cayef_crossed.toml
+set configuration signoff/cayef_crossed.toml
 set benches {loop ota_gain bias clockgen comparator quantizer}
 if {[llength $argv] > 0} { set benches $argv }
 set corners {ff_low_hot ss_high_cold ss_cold_rc_low ff_hot_rc_high}

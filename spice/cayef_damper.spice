@@ -6,8 +6,9 @@
 * (OTA2) and 35 deg (OTA1) at tt, and the ring left when the autozero switch
 * opens was frozen on the summing node as a memory of the previous output. A
 * capacitor across the outputs, switched in only during autozero, takes the
-* crossover to about 250 to 450 MHz. It holds the autozero level, which is the
-* same every cycle, so it carries no signal from one cycle to the next.
+* crossover to 226 to 341 MHz at the three corners. It holds the autozero
+* level, which is the same every cycle, so it carries no signal from one cycle
+* to the next.
 
 .subckt cayef_damper outp outn az vdd vss
 
@@ -27,9 +28,9 @@ XIP2 az_t  az_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 ad=0.58 as=0
 * gate area left OTA2 near 45 deg. Gate area is kept small because the drivers
 * switch it every cycle against the active-power limit.
 XSP1 outp az_t dp vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32   ; short, little gate to switch
-XSP2 outp az_b dp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48   ; lvt minimum length
+XSP2 outp az_b dp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8  as=8.7  pd=41.16 ps=61.74   ; lvt minimum length, W 40 for OTA2 at ss with low resistors and capacitors
 XSN1 outn az_t dn vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32   ; same as XSP1
-XSN2 outn az_b dn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48   ; same as XSP2
+XSN2 outn az_b dn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8  as=8.7  pd=41.16 ps=61.74   ; same as XSP2
 
 * load
 XC dp dn sky130_fd_pr__cap_mim_m3_1 w=28 l=28   ; about 1.7 pF, 3.4 pF on each side for the differential loop

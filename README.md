@@ -105,18 +105,19 @@ The dc levels at the three corners read as follows.
 b is measured by the trim bench (benches/trim.tcl) from fits of the
 closed-loop records (tcl/bgain.tcl), driven by a busy input of 0.28 V peak
 differential, within -6 dBFS; at ff, 1.62 V, 85 C larger inputs lower the
-fitted b, because the OTA loses gain at its swing ends there
-(crossed_ff_low_hot). The bench measures b at code 1000 at tt, sets the code
-from the designed step of 0.2 % a code, then measures b at the corner with
-code 1000 and the chosen code in 26-cycle windows. Each OTA has a damper
-(spice/cayef_damper.spice) that loads its outputs only during autozero, which
-removed the ring that had left a memory of E(n-1) in every record (design
-notes, sections 1.12 and 1.13). In the clean-clone CI run of commit 8cc53e3
-the 8 mismatch samples chose codes 0101 to 0111 at tt and read b_trimmed of
-0.9971 to 1.0011 at tt and 0.9958 to 1.0001 at ff_hot. At ss_cold the fit
-refuses every record (E residuals of 0.33 to 0.57 mV, V of 0.12 to 0.24 mV,
-against 0.1 mV), because the E stage still settles late there (E 460 ppm)
-and the quantizer still misreads V (doc/design_review.rst, R12).
+fitted b, because the OTA loses gain at its swing ends there (row
+ota_a0_swing of signoff/cayef_crossed.toml). The bench measures b at code
+1000 at tt, sets the code from the designed step of 0.2 % a code, then
+measures b at the corner with code 1000 and the chosen code in 26-cycle
+windows. Each OTA has a damper (spice/cayef_damper.spice) that loads its
+outputs only during autozero, which removed the ring that had left a memory
+of E(n-1) in every record (design notes, sections 1.12 and 1.13). In the
+clean-clone CI run of commit 8cc53e3 the 8 mismatch samples chose codes 0101
+to 0111 at tt and read b_trimmed of 0.9971 to 1.0011 at tt and 0.9958 to
+1.0001 at ff_hot. At ss_cold the fit refuses every record (E residuals of
+0.33 to 0.57 mV, V of 0.12 to 0.24 mV, against 0.1 mV), because the E stage
+still settles late there (E 460 ppm) and the quantizer still misreads V
+(doc/design_review.rst, R12).
 
 That run (`bash .ci/run` with CI=true and an empty HOME on a fresh clone, 8
 cores) passed: 53 of 53 tests, 13 planted bugs caught, `signoff run
@@ -134,10 +135,13 @@ measures 209.2 um x 172.8 um with 2.7 pF of wiring, and its b from the
 extracted capacitances (b_caps) reads 0.9985 to 1.0038 over the corners
 against 0.99 to 1.01. Its planted layout fault is caught by LVS.
 
-The block benches at the crossed corners are in doc/crossed_corners.rst. No
-thermal noise figure is given yet: the .noise estimate belongs to the model,
-which is not built. On transistors the circuit fails the SNDR row at ss_cold
-(signoff/pending).
+`signoff/cayef_crossed.toml` holds the block rows (loop margins, OTA gains,
+bias start-up) at four crossed corners, which CI signs off as well; at ff,
+1.62 V, 85 C the OTA's gain at the swing ends is recorded as out of reach
+(signoff/attempts/, signoff/pending), and the figures are in
+doc/crossed_corners.rst. No thermal noise figure is given yet: the .noise
+estimate belongs to the model, which is not built. On transistors the circuit
+fails the SNDR row at ss_cold (signoff/pending).
 
 ## 3. Set-up and use
 
@@ -169,9 +173,9 @@ prints `signoff/pending`:
 
 `make sequencer` synthesises the sequencer onto sky130_fd_sc_hd and writes
 its SPICE netlist to build/; `make sequencer-update` copies it over the
-committed `spice/cayef_sequencer.spice`. `make crossed` runs the block
-benches at the crossed corners of `signoff/crossed/cayef_crossed.toml`
-(doc/crossed_corners.rst); CI does not run it.
+committed `spice/cayef_sequencer.spice`. `make crossed` runs every block
+bench of `signoff/cayef_crossed.toml` at its crossed corners by hand
+(doc/crossed_corners.rst); CI runs only the benches that its rows use.
 
 ## 4. Layout of the repository
 
@@ -182,6 +186,6 @@ benches at the crossed corners of `signoff/crossed/cayef_crossed.toml`
 | benches/ | ngspice decks of the specification rows, their Tcl posts, the trim command bench; benches/blocks/ holds block benches |
 | tcl/ | Product code: b measurement, record reading, DC mean, typical header |
 | scripts/ | Synthesis, gate-netlist writer, array layout, run and check drivers |
-| signoff/ | Configurations of the modulator and the drawn array, locked limits, pending list; signoff/crossed/ holds the crossed corners |
+| signoff/ | Configurations of the modulator, the drawn array and the crossed corners, locked limits, pending list; signoff/attempts/ holds the recorded attempts of a row out of reach |
 | tests/ | tcltest files, their cases, and planted bugs that the tests must catch |
 | doc/ | Design review, design notes, layout, crossed corners, simulation cost, mismatch draws of the trim search |
