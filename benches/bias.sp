@@ -50,8 +50,9 @@ Xshr   shr_in 0      0      vdd    vdd    shr    sky130_fd_sc_hd__inv_1
 * Both OTAs sit in their autozero connection, as in the core: each with its
 * damper switched in and about 1 pF on each output, the load of the E-stage
 * network that benches/ota_gain.sp also takes. With bare outputs both OTAs
-* rang near 545 MHz with about 0.3 V differential at every corner, and at ss,
-* 1.62 V, -40 C with low resistors the ring reached the bias currents.
+* rang at about 0.5 GHz to 0.9 GHz with 0.26 V to 0.35 V differential at the
+* three corners, and at ss, 1.62 V, -40 C with low resistors the ring reached
+* the bias currents.
 Xota1  an1    ap1    ap1    an1    ibias1 vcm    p1     p1_b   p2     p2_b   shr    vdd    0    cayef_ota
 Xota2  an2    ap2    ap2    an2    ibias2 vcm    p1     p1_b   p2     p2_b   shr    vdd    0    cayef_ota
 Xdamp1 ap1    an1    vdd    vdd    0      cayef_damper

@@ -169,7 +169,10 @@ the autozero margins (design notes 1.16), and the row stays on
 
 The quantizer's trip points spread at ss_cold_rc_low and ff_hot_rc_high: the
 outer thresholds (plus and minus 450 mV) trip 11.4 mV and 7.6 mV wide, about
-2.5 % and 1.7 % of the threshold, against 3.9 mV at the other corners. No
+2.5 % and 1.7 % of the threshold, against at most 3.9 mV at the other two
+crossings and the locked corners (0.10 mV at tt, 3.91 mV at ss_cold and
+0.08 mV at ff_hot; ``signoff sim signoff/cayef.toml quantizer``, 2026-12-21,
+with a slowest decision of 1.1 ns at ss_cold). No
 row judges the trip points; their reading in the running loop at ss_cold is
 the open case ``quantizer_thresholds``. The clock generator's early-edge lead
 leaves its design window of 0.25 ns to 0.45 ns at ff_low_hot (0.509 ns) and

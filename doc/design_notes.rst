@@ -603,7 +603,11 @@ deck of mismatch sample 7 found no operating point by gmin or source stepping
 and went on to a transient operating point, and the trim run gave no b for
 that sample. A rerun of the same deck by hand was stopped after 120 s still
 in that state. The cause was not traced. Hand runs in section 1.11 met a
-BSIM error on XD2 of the OTA at ss_cold, which may be the same device.
+BSIM error on XD2 of the OTA at ss_cold, which may be the same device. In the
+clean-clone CI run of commit afc922c, with the damper switches of section
+1.16, every ss_cold deck gave a record (the deck of sample 7 again fell back
+to ngspice's transient operating point, which this time finished), and the
+fit refused all eight.
 
 1.16 Crossed corners
 --------------------

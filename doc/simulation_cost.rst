@@ -350,12 +350,15 @@ about a sixth.
 4. Measured CI runs
 ===================
 
-Three clean-clone runs (``bash .ci/run`` with CI=true and an empty HOME on a
+Four clean-clone runs (``bash .ci/run`` with CI=true and an empty HOME on a
 fresh clone, with a read-only copy of the shared folder beside it, 8 cores;
-commits 4e28344 and 8cc53e3 on 2026-12-20, d8b09c9 on 2026-12-21) were timed
-with ``/usr/bin/time``. Commit d8b09c9 changes documents only against
-8cc53e3's circuits and benches. Their figures are given in the following
-table.
+commits 4e28344 and 8cc53e3 on 2026-12-20, d8b09c9 and afc922c on
+2026-12-21) were timed with ``/usr/bin/time``. Commit d8b09c9 changes
+documents only against 8cc53e3's circuits and benches; commit afc922c widens
+the damper switches, changes the bias and OTA benches and adds the twelve
+runs of ``signoff/cayef_crossed.toml``. For the first 12 minutes of the run of
+afc922c three quantizer benches of the work tree ran beside it. Their figures
+are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -364,22 +367,27 @@ table.
      - Commit 4e28344
      - Commit 8cc53e3
      - Commit d8b09c9
+     - Commit afc922c
    * - Wall time
      - 35 min 5 s
      - 50 min 45 s
      - 39 min 3 s
+     - 52 min 27 s
    * - CPU time (user and system, .ci/run and every process it waited for)
      - 15,051 s, about 251 min
      - 21,238 s, about 354 min
      - 8,308 s, about 138 min
+     - 22,779 s, about 380 min
    * - Spec stage of ``signoff run signoff/cayef.toml``
      - 1,998 s of wall time
      - 2,941 s of wall time
      - 2,290 s of wall time
+     - 3,007 s of wall time
    * - Trim bench
      - all 24 runs ended at the tt search, which the fit refused
      - every run simulated its search and its corner record; the 8 ss_cold
        runs ended at the fit of the corner record
+     - as for commit 8cc53e3
      - as for commit 8cc53e3
 
 In the runs of commits 8cc53e3 and d8b09c9 each run of the spec stage took
@@ -395,29 +403,41 @@ in the following table.
      - Runs
      - Summed wall time (min), 8cc53e3
      - Summed wall time (min), d8b09c9
+     - Summed wall time (min), afc922c
    * - trim
      - 24
      - 222
      - 84
+     - 239
    * - dc
      - 12
      - 72
      - 32
+     - 103
    * - wake
      - 3
      - 36
      - 14
+     - 32
    * - settle
      - 3
      - 12
      - 3
+     - 10
    * - standby
      - 1
      - 6
      - 2
+     - 6
    * - bias, loop, ota_gain
      - 9
      - 5
+     - 2
+     - 2
+   * - bias, loop, ota_gain at the crossed corners
+     - 12
+     - not run
+     - not run
      - 2
 
 The run of commit 8cc53e3 is over the 200 CPU minutes that a 2-core CI
@@ -428,7 +448,10 @@ times faster than those of 8cc53e3 and its settle and standby benches 3 to 4
 times (a trim run took about 4 minutes against about 9), which
 points to a faster host rather than to less work; the cause was not traced
 further. The budget is therefore not shown to hold on a machine as slow as
-that of 2026-12-20, and the savings below are still owed.
+that of 2026-12-20, and the savings below are still owed. The run of commit
+afc922c, on 2026-12-21 again, took about 380 CPU minutes, with trim and dc
+runs as slow as those of 8cc53e3 or slower; the crossed-corner rows added
+about 2 of them.
 A trim run costs about 6.2 s to 6.4 s of CPU a cycle with the dampers
 (doc/design_review.rst, R9), and the 16 searches at tt that repeat for the
 ss_cold and ff_hot runs cost about 60 of its 222 minutes. Taking the search

@@ -70,37 +70,36 @@ yet.
 
 The modulator's benches simulate the drawn array as extracted by Magic
 (capacitance only) with every other block from its schematic, in ngspice with
-the kit's models. The figures below come from `signoff sim
-signoff/cayef.toml BENCH --corner C` runs made on 2026-12-20 on the circuits
-of commit 90f93b2, unless a row names another commit.
+the kit's models. The figures below come from the clean-clone CI run of
+commit afc922c (2026-12-21), `signoff run signoff/cayef.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | dc_typical, DC error of the 64-output mean | 0.5 % FS | 0.107 | | | met |
-| dc, DC error at every corner | 0.5 % FS | 0.107 | 0.166 | 0.118 | met |
-| active_power at xdc -0.09 | 7 mW | 6.951 | (4.33) | (10.60) | met (tt is judged) |
+| dc, DC error at every corner | 0.5 % FS | 0.107 | 0.246 | 0.118 | met |
+| active_power at xdc -0.09 | 7 mW | 6.954 | (4.33) | (10.61) | met (tt is judged) |
 | wake_ready, ready after pd release | 2000 ns | 850.2 | 850.5 | 850.1 | met, and the 1000 ns stretch |
-| wake_dc, first 64 outputs after ready | 0.5 % FS | 0.097 | 0.133 | 0.097 | met |
-| wake_deviation (project), largest output distance after ready | 2 LSB | 1.633 | 1.367 | 1.633 | met |
-| settle_v_stage (project), V error at the sampling instant | 120 ppm | 49 | 38 | 15 | met |
-| settle_e_stage (project), E error at the sampling instant | 120 ppm | 69 | 460 | 61 | open, ss_cold |
-| ota_a0, OTA gain at the common mode (commit a5d3d3e) | 70 dB | 82.8 | 83.2 | 81.2 | met |
-| ota_a0_swing, OTA gain at the swing ends (commit a5d3d3e) | 70 dB | 80.9 | 80.5 | 78.9 | met |
-| pm_v_stage and pm_e_stage (commit ec2748a) | 60 deg | 82.7, 85.5 | 93.1, 97.8 | 80.7, 84.3 | met |
-| cm_pm_v_stage and cm_pm_e_stage (commit ec2748a) | 60 deg | 102.0, 103.7 | 100.9, 106.3 | 101.9, 103.8 | met |
-| az_pm_v_stage and az_pm_e_stage (project), in autozero (commit ec2748a) | 60 deg | 73.4, 70.8 | 87.9, 67.6 | 69.1, 70.3 | met |
-| bias_startup (commit a5d3d3e) | 500 ns | 166 | 179 | 149 | met |
-| standby_current (ff_hot) | 5 uA | | | 0.081 | met |
-| b_trimmed, 8 mismatch samples (CI run of commit 8cc53e3) | 0.995 to 1.005 | 0.9971 to 1.0011 | refused fit | 0.9958 to 1.0001 | open, ss_cold |
-| b_untrimmed, 8 mismatch samples (CI run of commit 8cc53e3) | reported | 1.0029 to 1.0052 | refused fit | 1.0017 to 1.0033 | printed |
+| wake_dc, first 64 outputs after ready | 0.5 % FS | 0.085 | 0.133 | 0.133 | met |
+| wake_deviation (project), largest output distance after ready | 2 LSB | 1.367 | 1.367 | 1.633 | met |
+| settle_v_stage (project), V error at the sampling instant | 120 ppm | 51 | 69 | 14 | met |
+| settle_e_stage (project), E error at the sampling instant | 120 ppm | 73 | 440 | 67 | open, ss_cold |
+| ota_a0, OTA gain at the common mode | 70 dB | 82.8 | 83.2 | 81.2 | met |
+| ota_a0_swing, OTA gain at the swing ends | 70 dB | 80.9 | 80.5 | 78.9 | met |
+| pm_v_stage and pm_e_stage | 60 deg | 82.8, 85.5 | 93.0, 97.8 | 80.7, 84.3 | met |
+| cm_pm_v_stage and cm_pm_e_stage | 60 deg | 101.9, 103.7 | 100.9, 106.3 | 101.8, 103.8 | met |
+| az_pm_v_stage and az_pm_e_stage (project), in autozero | 60 deg | 72.0, 71.1 | 91.2, 73.6 | 68.1, 69.7 | met |
+| bias_startup | 500 ns | 163 | 179 | 146 | met |
+| standby_current (ff_hot) | 5 uA | | | 0.059 | met |
+| b_trimmed, 8 mismatch samples | 0.995 to 1.005 | 0.9980 to 1.0012 | refused fit | 0.9957 to 0.9988 | open, ss_cold |
+| b_untrimmed, 8 mismatch samples | reported | 1.0038 to 1.0058 | refused fit | 1.0018 to 1.0032 | printed |
 
 The dc levels at the three corners read as follows.
 
 | xdc (V) | -0.27 | -0.09 | 0.04 | 0.25 |
 |---|---|---|---|---|
-| Error (% FS), tt | 0.002 | 0.031 | 0.099 | 0.107 |
-| Error (% FS), ss_cold | 0.085 | 0.007 | 0.076 | 0.166 |
-| Error (% FS), ff_hot | 0.010 | 0.031 | 0.064 | 0.118 |
+| Error (% FS), tt | 0.038 | 0.019 | 0.052 | 0.107 |
+| Error (% FS), ss_cold | 0.246 | 0.090 | 0.123 | 0.118 |
+| Error (% FS), ff_hot | 0.033 | 0.031 | 0.076 | 0.118 |
 
 b is measured by the trim bench (benches/trim.tcl) from fits of the
 closed-loop records (tcl/bgain.tcl), driven by a busy input of 0.28 V peak
@@ -111,23 +110,23 @@ ota_a0_swing of signoff/cayef_crossed.toml). The bench measures b at code
 measures b at the corner with code 1000 and the chosen code in 26-cycle
 windows. Each OTA has a damper (spice/cayef_damper.spice) that loads its
 outputs only during autozero, which removed the ring that had left a memory
-of E(n-1) in every record (design notes, sections 1.12 and 1.13). In the
-clean-clone CI run of commit 8cc53e3 the 8 mismatch samples chose codes 0101
-to 0111 at tt and read b_trimmed of 0.9971 to 1.0011 at tt and 0.9958 to
-1.0001 at ff_hot. At ss_cold the fit refuses every record (E residuals of
-0.33 to 0.57 mV, V of 0.12 to 0.24 mV, against 0.1 mV), because the E stage
-still settles late there (E 460 ppm) and the quantizer still misreads V
+of E(n-1) in every record (design notes, sections 1.12 and 1.13). In the CI
+run of commit afc922c the 8 mismatch samples chose codes 0101 and 0110 at tt
+and read b_trimmed of 0.9980 to 1.0012 at tt and 0.9957 to 0.9988 at
+ff_hot. At ss_cold the fit refuses every record (E residuals of 0.28 to
+0.51 mV, V of 0.12 to 0.24 mV, against 0.1 mV), because the E stage still
+settles late there (E 440 ppm) and the quantizer still misreads V
 (doc/design_review.rst, R12).
 
 That run (`bash .ci/run` with CI=true and an empty HOME on a fresh clone, 8
 cores) passed: 53 of 53 tests, 13 planted bugs caught, `signoff run
-signoff/cayef.toml` SIGNOFF OPEN with every miss on `signoff/pending`, and
-`signoff run signoff/cayef_array.toml` SIGNOFF PASS. It took 50 min 45 s and
-about 354 CPU minutes, over the 200 CPU minutes that CI allows on a 2-core
-machine. The clean-clone run of commit d8b09c9 (2026-12-21), with the same
-decks, passed with the same results in 39 min 3 s and about 138 CPU minutes,
-on a host on which the trim, dc and wake benches ran 2.2 to 2.7 times
-faster (doc/simulation_cost.rst).
+signoff/cayef.toml` and `signoff run signoff/cayef_crossed.toml` SIGNOFF OPEN
+with every miss on `signoff/pending`, and `signoff run
+signoff/cayef_array.toml` SIGNOFF PASS. It took 52 min 27 s and about 380
+CPU minutes, over the 200 CPU minutes that CI allows on a 2-core machine.
+Clean-clone runs of nearly the same decks since commit 8cc53e3 have taken
+about 138 to about 380 CPU minutes (doc/simulation_cost.rst), so the budget
+is not met.
 
 The drawn array (`signoff run signoff/cayef_array.toml`, 2026-12-20) is DRC
 clean in KLayout and Magic, matches its schematic (380 devices, 66 ports),
