@@ -148,17 +148,19 @@ after.
 The ota_gain figure at ss_cold_rc_low before the mend was 77.4 dB as well,
 but its low swing end was read at a failed operating point (design notes
 1.16); the loop, ota_gain and bias figures after the mends are those of
-``signoff run signoff/cayef_crossed.toml`` on the work tree of the change.
+``signoff run signoff/cayef_crossed.toml`` in the clean-clone CI run of commit
+afc922c.
 
 3. Findings
 ===========
 
-Three failures were mended. The bias bench's OTAs rang because the bench
-left their outputs bare, and the bench now loads them as the core does. OTA2's
+Three failures were mended. The bias bench's OTAs rang because the bench left
+their outputs bare, and the bench now loads them as the core does. OTA2's
 autozero margin at ss_cold_rc_low read 56.0 deg, and the damper's pfet
 switches went from W 32 to W 40, which gives 61.5 deg there and lowers no
-autozero margin at the locked corners by more than 1.4 deg. The OTA bench's low
-swing end failed to converge at ss_cold_rc_low and now starts from guesses.
+autozero margin at the locked corners by more than 1.4 deg. The OTA bench's
+low swing end failed to converge at ss_cold_rc_low and now starts from
+guesses.
 
 The OTA's gain at the swing ends stays at 54.8 dB at ff_low_hot against the
 70 dB of ``ota_a0_swing``, because its PMOS output stack is 107 mV short of
@@ -170,13 +172,12 @@ the autozero margins (design notes 1.16), and the row stays on
 The quantizer's trip points spread at ss_cold_rc_low and ff_hot_rc_high: the
 outer thresholds (plus and minus 450 mV) trip 11.4 mV and 7.6 mV wide, about
 2.5 % and 1.7 % of the threshold, against at most 3.9 mV at the other two
-crossings and the locked corners (0.10 mV at tt, 3.91 mV at ss_cold and
-0.08 mV at ff_hot; ``signoff sim signoff/cayef.toml quantizer``, 2026-12-21,
-with a slowest decision of 1.1 ns at ss_cold). No
-row judges the trip points; their reading in the running loop at ss_cold is
-the open case ``quantizer_thresholds``. The clock generator's early-edge lead
-leaves its design window of 0.25 ns to 0.45 ns at ff_low_hot (0.509 ns) and
-reaches its lower end at ss_high_cold (0.250 ns). Both leads keep the top
-plates open before the bottom plates, which is what bottom-plate sampling
-needs, so no change was made. Every other figure holds at all four
-crossings.
+crossings and the locked corners (0.10 mV at tt, 3.91 mV at ss_cold and 0.08
+mV at ff_hot; ``signoff sim signoff/cayef.toml quantizer``, 2026-12-21, with
+a slowest decision of 1.1 ns at ss_cold). No row judges the trip points;
+their reading in the running loop at ss_cold is the open case
+``quantizer_thresholds``. The clock generator's early-edge lead leaves its
+design window of 0.25 ns to 0.45 ns at ff_low_hot (0.509 ns) and reaches its
+lower end at ss_high_cold (0.250 ns). Both leads keep the top plates open
+before the bottom plates, which is what bottom-plate sampling needs, so no
+change was made. Every other figure holds at all four crossings.
