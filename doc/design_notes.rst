@@ -691,8 +691,8 @@ against 1.80 mA), the two devices need 0.228 V and 0.198 V of vdsat, and the
 cascode-gate diode XB4 leaves XB5 in triode with vbpc at 0.11 V, so the
 output stack is 107 mV short of saturation. Three attempts are recorded in
 ``signoff/attempts/`` as patches with their runs: an ideal cascode gate reads
-at most 61.9 dB; lower current density in the output stack at the same
-currents reads 72.5 dB but halves the fold pole (1,046 MHz to 528 MHz at tt),
+at most 61.9 dB; lower current density in the output stack, with 10 % less
+current in its sources, reads 72.5 dB but halves the fold pole (1,046 MHz to 528 MHz at tt),
 and the loop bench then reads 51.0 and 46.0 deg in autozero; with the
 cascodes kept to hold the fold pole it reads 68.9 dB, and with the W 40
 damper switches that attempt and a copy that reaches 71.0 dB read 55.9 and
