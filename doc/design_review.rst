@@ -176,6 +176,7 @@ severity, the fix, and the test or run that covers it. A row whose cover is
        odd ones). The two CE banks take turns, and the charge that their W 16
        switches inject differs with threshold mismatch (about 0.1 fC on Cf1,
        about 0.5 mV), which the plan's V fit has no term for.
+     - high
      - The V fit carries a term of alternating sign, dV, half the
        difference of the two banks' offsets. Refitted, the two records read
        V residuals of 0.109 and 0.101 mV with dV of -0.67 and +0.76 mV. This
@@ -409,6 +410,10 @@ showed with a case are listed in the following table.
        to ground, which is not a fix because it loads the V stage, cut the
        common-mode drop to about 20 mV, and 2 of 8 outer decisions were
        still wrong (one by 41 mV), so the kick explains only part of it.
+       ``doc/design_notes.rst`` 1.17 (2026-12-21) traces the rest: OTA1's
+       CMFB reference holds the V lines 21 to 28 mV below the taps, and at
+       ss_cold the 0.8 ns decision runs into the fall of their common mode
+       at the end of phase 2. Nine copies were tried there; none is kept.
      - Partly. Listed on ``signoff/pending`` as ``quantizer_thresholds``.
 
 The reviewer also found sound, by simulation, the designed trim step (0.2007 %
