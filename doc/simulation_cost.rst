@@ -452,6 +452,10 @@ that of 2026-12-20, and the savings below are still owed. The run of commit
 afc922c, on 2026-12-21 again, took about 380 CPU minutes, with trim and dc
 runs as slow as those of 8cc53e3 or slower; the crossed-corner rows added
 about 2 of them.
+Two later clean-clone runs, made the same way on 2026-12-21, of commits
+08fd0c3 and 0e7abe4 (documents, comments and the bench list of the crossed
+configuration changed after afc922c), took 45 min 31 s and 20,347 s of CPU
+(about 339 min), and 45 min 13 s and 20,072 s (about 335 min).
 A trim run costs about 6.2 s to 6.4 s of CPU a cycle with the dampers
 (doc/design_review.rst, R9), and the 16 searches at tt that repeat for the
 ss_cold and ff_hot runs cost about 60 of its 222 minutes. Taking the search
