@@ -746,9 +746,14 @@ Common mode of the V lines
    runs into the fall (0.892 V to 0.824 V). A diagnostic copy that ran the E
    stage's V-sampling switches (XMV in ``spice/cayef_array.spice``) from p2
    delayed by about 0.7 ns cut the fall within the decision at ss_cold to 38
-   mV and left 11 decisions wrong by more than 10 mV; what remains comes
-   with the other phase-2 switches and the comparators' own regeneration,
-   which these copies did not separate.
+   mV and left 11 decisions wrong by more than 10 mV. A copy with
+   behavioural comparators that decide without kickback (the difference of
+   their inputs held at the clock edge) showed the same movement: a rise of
+   32 mV at tt and 9 mV at ss_cold, then a fall of 95 mV and 52 mV. The
+   movement therefore comes from the switched network at the end of phase 2,
+   and not from the comparators' kickback, which section 1.14 and R12 of
+   ``doc/design_review.rst`` had named. The phase-2 switches other than XMV
+   were not separated.
 
 The copies in the following table were run the same way. Each cell gives the
 codes that differ from the ideal flash, of 32, and the comparator decisions
@@ -803,8 +808,27 @@ wrong by more than 10 mV, of 224.
      - 0, 0
      - 14, 11
      - not run
+   * - lvt input devices and lvt latch nfets (decision 0.56 ns at ss_cold
+       against 0.80 ns)
+     - 1, 0
+     - 9, 6
+     - not run
+   * - the same with XB7 of W 10.2
+     - 5, 2
+     - 7, 6
+     - 3, 1
+   * - the same with XB7 of W 9
+     - 3, 2
+     - 9, 6
+     - 2, 0
+   * - behavioural comparators without kickback (diagnostic only)
+     - 0, 0
+     - 1, 0
+     - not run
 
-A held gate takes a charge from its switch that depends on its level: at
+The decision times are those of the comparator bench (``signoff sim
+signoff/cayef.toml comparator`` on a scratch clone with the copy, 2026-12-21:
+0.30, 0.56 and 0.23 ns at tt, ss_cold and ff_hot). A held gate takes a charge from its switch that depends on its level: at
 ss_cold the switches of W 2 and 4 pulled a gate held at 0.73 V down by 0.2 V
 and one held at 1.04 V by 0.02 V, where the pfet conducts little at the lower
 level. Holding the inputs would need capacitors that load the V lines
@@ -825,12 +849,15 @@ path only. The trim bench's ss_cold record was still refused by the fit (E
 residual 0.647 mV rms, V 0.277 mV). Standby read 0.039 uA at ff_hot and the
 comparator's decision 0.795 ns at ss_cold.
 
-No copy is kept. The best one clears most of the ss_cold misreadings but
-moves the quantizer bench's trip points to 11 mV at tt and ff_hot, and it
-gives no b at ss_cold, where the E stage still settles late
-(``settle_e_stage``). A mend has to give the comparators the same common mode
+No copy is kept. The one run further, lvt input devices with XB7 of W 9,
+clears most of the ss_cold misreadings but moves the quantizer bench's trip
+points to 11 mV at tt and ff_hot, and it gives no b at ss_cold, where the E
+stage still settles late (``settle_e_stage``). A mend has to give the comparators the same common mode
 on the V lines and the taps during the decision at every corner, or let both
-devices of each side decide: a preamplifier, the references and V stored on
-input capacitors, or a common-mode correction of the V lines timed with the
-decision. Each changes the quantizer's architecture, and 0.046 mW is left
+devices of each side decide: the comparators deciding before the phase-2
+switches open, a preamplifier, the references and V stored on input
+capacitors, or a common-mode correction of the V lines timed with the
+decision. At ss_cold the comparator clock now leads p2 by only about 0.1 ns,
+and a larger lead takes time from phase 1, where the E stage already settles
+late. Each changes the quantizer's architecture, and 0.046 mW is left
 under the active-power limit.

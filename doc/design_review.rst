@@ -413,7 +413,9 @@ showed with a case are listed in the following table.
        ``doc/design_notes.rst`` 1.17 (2026-12-21) traces the rest: OTA1's
        CMFB reference holds the V lines 21 to 28 mV below the taps, and at
        ss_cold the 0.8 ns decision runs into the fall of their common mode
-       at the end of phase 2. Nine copies were tried there; none is kept.
+       as the phase-2 switches open. Behavioural comparators without
+       kickback showed the same fall, so it is not the kickback. Thirteen
+       copies were tried there; none is kept.
      - Partly. Listed on ``signoff/pending`` as ``quantizer_thresholds``.
 
 The reviewer also found sound, by simulation, the designed trim step (0.2007 %

@@ -455,7 +455,10 @@ about 2 of them.
 Two later clean-clone runs, made the same way on 2026-12-21, of commits
 08fd0c3 and 0e7abe4 (documents, comments and the bench list of the crossed
 configuration changed after afc922c), took 45 min 31 s and 20,347 s of CPU
-(about 339 min), and 45 min 13 s and 20,072 s (about 335 min).
+(about 339 min), and 45 min 13 s and 20,072 s (about 335 min). The run of
+commit 032d494 (documents and a comment after 0e7abe4), with nothing else
+running beside it, took 51 min 5 s and 22,972 s of CPU (about 383 min), with
+the same figures.
 A trim run costs about 6.2 s to 6.4 s of CPU a cycle with the dampers
 (doc/design_review.rst, R9), and the 16 searches at tt that repeat for the
 ss_cold and ff_hot runs cost about 60 of its 222 minutes. Taking the search
