@@ -711,14 +711,14 @@ The misreadings of ``quantizer_thresholds`` were traced with copies of the
 trim deck's circuit: the nominal sample, code 1000, the trim bench's busy
 input, 40 cycles, the extracted array, at tt, ss_cold and ff_hot, with the V
 lines, the ladder taps, the comparator clock and the seven comparator outputs
-saved (ngspice by hand on the cells and the ss_cold header that ``signoff
-sim signoff/cayef.toml dc`` wrote, with tt and ff_hot headers edited from it,
-2026-12-21). Each of the 32 codes after cycle
-8 was compared with an ideal flash on V at the falling edge of rst2, where
-the E stage samples V. With the committed circuit 15 of the 32 codes differ
-at ss_cold, and 12 of the 224 comparator decisions are wrong by more than 10
-mV; at tt and ff_hot one code differs, by less than 10 mV. Every wrong
-decision at ss_cold reads V as nearer zero than it is.
+saved (ngspice by hand on the cells and the ss_cold header that ``signoff sim
+signoff/cayef.toml dc`` wrote, with tt and ff_hot headers edited from it,
+2026-12-21). Each of the 32 codes after cycle 8 was compared with an ideal
+flash on V at the falling edge of rst2, where the E stage samples V. With the
+committed circuit 15 of the 32 codes differ at ss_cold, and 12 of the 224
+comparator decisions are wrong by more than 10 mV; at tt and ff_hot one code
+differs, by less than 10 mV. Every wrong decision at ss_cold reads V as nearer
+zero than it is.
 
 The cause has two parts.
 
@@ -726,34 +726,34 @@ Comparator
    The comparator sets vp + rn against vn + rp on one tail. At the outer
    thresholds the two inputs of a side are up to 450 mV apart, the tail
    follows the higher one, and the lower device carries little current (at
-   ss_cold none). The decision then rests on the higher V line against its
-   tap and moves by twice any difference between the common mode of the V
+   ss_cold almost none). The decision then rests on the higher V line against
+   its tap and moves by twice any difference between the common mode of the V
    lines and that of the taps. The comparator alone, with its inputs 45 mV
    below the taps' common mode (ideal sources, a ramp over 100 cycles), moved
    its +450 mV trip point by 91 to 93 mV at the three corners and its +150 mV
    trip point by 33 to 67 mV.
 
 Common mode of the V lines
-   The V lines are not at the taps' 0.9 V when the comparators decide. The
-   SC CMFB holds OTA1's outputs at vcm + (cmfb - vbn), and the sinks need a
-   gate 21 to 28 mV below vbn at the three corners (the OTA's operating
-   point with that relation imposed), so in the loop the lines sat at 0.877 V
-   at tt and 0.880 V at ss_cold before each decision. During the decision the
-   common mode rises by about 20 mV as the comparator clock rises and then
-   falls by about 100 mV at tt and 70 mV at ss_cold as phase 2 ends. At tt the comparators decide in
-   about 0.3 ns, before the fall. At ss_cold they take about 0.8 ns, the
-   comparator clock rises only about 0.1 ns before p2 falls, and the decision
-   runs into the fall (0.892 V to 0.824 V). A diagnostic copy that ran the E
-   stage's V-sampling switches (XMV in ``spice/cayef_array.spice``) from p2
-   delayed by about 0.7 ns cut the fall within the decision at ss_cold to 38
-   mV and left 11 decisions wrong by more than 10 mV. A copy with
-   behavioural comparators that decide without kickback (the difference of
-   their inputs held at the clock edge) showed the same movement: a rise of
-   32 mV at tt and 9 mV at ss_cold, then a fall of 95 mV and 52 mV. The
-   movement therefore comes from the switched network at the end of phase 2,
-   and not from the comparators' kickback, which section 1.14 and R12 of
-   ``doc/design_review.rst`` had named. The phase-2 switches other than XMV
-   were not separated.
+   The V lines are not at the taps' 0.9 V when the comparators decide. The SC
+   CMFB holds OTA1's outputs at vcm + (cmfb - vbn), and the sinks need a gate
+   21 to 28 mV below vbn at the three corners (the OTA's operating point with
+   that relation imposed), so in the loop the lines sat at 0.877 V at tt and
+   0.880 V at ss_cold before each decision. During the decision the common
+   mode rises by 16 to 22 mV as the comparator clock rises and then falls by
+   about 100 mV at tt and 70 mV at ss_cold as phase 2 ends. At tt the
+   comparators decide in about 0.3 ns, before the fall. At ss_cold they take
+   about 0.8 ns, the comparator clock rises only about 0.1 ns before p2 falls,
+   and the decision runs into the fall (0.892 V to 0.824 V). A diagnostic copy
+   that ran the E stage's V-sampling switches (XMV in
+   ``spice/cayef_array.spice``) from p2 delayed by about 0.7 ns cut the fall
+   within the decision at ss_cold to 38 mV and left 11 decisions wrong by more
+   than 10 mV. A copy with behavioural comparators that decide without
+   kickback (the difference of their inputs held at the clock edge) showed the
+   same movement: a rise of 32 mV at tt and 9 mV at ss_cold, then a fall of 95
+   mV and 52 mV. The movement therefore comes from the switched network at the
+   end of phase 2, and not from the comparators' kickback, which section 1.14
+   and R12 of ``doc/design_review.rst`` had named. The phase-2 switches other
+   than XMV were not separated.
 
 The copies in the following table were run the same way. Each cell gives the
 codes that differ from the ideal flash, of 32, and the comparator decisions
@@ -809,7 +809,7 @@ wrong by more than 10 mV, of 224.
      - 14, 11
      - not run
    * - lvt input devices and lvt latch nfets (decision 0.56 ns at ss_cold
-       against 0.80 ns)
+       against 0.78 ns)
      - 1, 0
      - 9, 6
      - not run
@@ -828,11 +828,11 @@ wrong by more than 10 mV, of 224.
 
 The decision times are those of the comparator bench (``signoff sim
 signoff/cayef.toml comparator`` on a scratch clone with the copy, 2026-12-21:
-0.30, 0.56 and 0.23 ns at tt, ss_cold and ff_hot). A held gate takes a charge from its switch that depends on its level: at
-ss_cold the switches of W 2 and 4 pulled a gate held at 0.73 V down by 0.2 V
-and one held at 1.04 V by 0.02 V, where the pfet conducts little at the lower
-level. Holding the inputs would need capacitors that load the V lines
-far more than the comparators do.
+0.30, 0.56 and 0.23 ns at tt, ss_cold and ff_hot). A held gate takes a charge
+from its switch that depends on its level: at ss_cold the switches of W 2 and
+4 pulled a gate held at 0.73 V down by 0.2 V and one held at 1.04 V by 0.02 V,
+where the pfet conducts little at the lower level. Holding the inputs would
+need capacitors that load the V lines far more than the comparators do.
 
 The copy with lvt input devices and XB7 of W 9 was also run through ``signoff
 sim signoff/cayef.toml`` with the comparator and quantizer benches at the
@@ -841,23 +841,23 @@ ff_hot and the trim bench at ss_cold (``--samples 0``), 2026-12-21. The
 quantizer bench's outer trip points moved from 0.1 mV to 11.3 mV at tt and
 ff_hot (3.9 mV at ss_cold, as before). Its inputs are driven from 50 ohm, so
 this points to the taps, behind about 7 kohm and 0.5 pF, taking a larger kick
-from the lvt devices. The settle bench at
-ss_cold took another path through its codes (an E step of +30 mV against
--103 mV) and read E 1,261 ppm against 440, as the damper copies of W 44 and
-W 48 in section 1.16 did, so the committed figure of that row holds for one
-path only. The trim bench's ss_cold record was still refused by the fit (E
-residual 0.647 mV rms, V 0.277 mV). Standby read 0.039 uA at ff_hot and the
-comparator's decision 0.795 ns at ss_cold.
+from the lvt devices. The settle bench at ss_cold took another path through
+its codes (an E step of +30 mV against -103 mV) and read E 1,261 ppm against
+440, as the damper copies of W 44 and W 48 in section 1.16 did, so the
+committed figure of that row holds for one path only. The trim bench's ss_cold
+record was still refused by the fit (E residual 0.647 mV rms, V 0.277 mV).
+Standby read 0.039 uA at ff_hot and the comparator's decision 0.795 ns at
+ss_cold.
 
 No copy is kept. The one run further, lvt input devices with XB7 of W 9,
 clears most of the ss_cold misreadings but moves the quantizer bench's trip
 points to 11 mV at tt and ff_hot, and it gives no b at ss_cold, where the E
-stage still settles late (``settle_e_stage``). A mend has to give the comparators the same common mode
-on the V lines and the taps during the decision at every corner, or let both
-devices of each side decide: the comparators deciding before the phase-2
-switches open, a preamplifier, the references and V stored on input
-capacitors, or a common-mode correction of the V lines timed with the
-decision. At ss_cold the comparator clock now leads p2 by only about 0.1 ns,
-and a larger lead takes time from phase 1, where the E stage already settles
-late. Each changes the quantizer's architecture, and 0.046 mW is left
-under the active-power limit.
+stage still settles late (``settle_e_stage``). A mend has to give the
+comparators the same common mode on the V lines and the taps during the
+decision at every corner, or let both devices of each side decide: the
+comparators deciding before the phase-2 switches open, a preamplifier, the
+references and V stored on input capacitors, or a common-mode correction of
+the V lines timed with the decision. At ss_cold the comparator clock now leads
+p2 by only about 0.1 ns, and a larger lead takes time from phase 1, where the
+E stage already settles late. Each changes the quantizer or the clock
+generator, and 0.046 mW is left under the active-power limit.
