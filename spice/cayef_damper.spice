@@ -19,7 +19,7 @@
 * when the outputs are driven and hold no sample.
 XIN1 az_b  az   vss vss sky130_fd_pr__nfet_01v8     w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    ; about 210 fF with the switches on (60 fF off), mostly the pfet switch gates
 XIP1 az_b  az   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16   ; hvt, conducts in power-down
-XIN2 az_t  az_b vss vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; about 50 fF of nfet gates
+XIN2 az_t  az_b vss vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; about 15 fF of nfet gates with the switches on
 XIP2 az_t  az_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; hvt, off in power-down
 
 * switches
