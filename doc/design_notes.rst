@@ -826,9 +826,10 @@ wrong by more than 10 mV, of 224.
      - 1, 0
      - not run
 
-The decision times are those of the comparator bench (``signoff sim
-signoff/cayef.toml comparator`` on a scratch clone with the copy, 2026-12-21:
-0.30, 0.56 and 0.23 ns at tt, ss_cold and ff_hot). A held gate takes a charge
+The decision times of the lvt-latch copy are those of the comparator bench
+(``signoff sim signoff/cayef.toml comparator`` on a scratch clone holding that
+copy, 2026-12-21: 0.30, 0.56 and 0.23 ns at tt, ss_cold and ff_hot); the
+0.78 ns of the committed comparator is that of section 1.14. A held gate takes a charge
 from its switch that depends on its level: at ss_cold the switches of W 2 and
 4 pulled a gate held at 0.73 V down by 0.2 V and one held at 1.04 V by 0.02 V,
 where the pfet conducts little at the lower level. Holding the inputs would
