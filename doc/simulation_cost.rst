@@ -458,7 +458,9 @@ configuration changed after afc922c), took 45 min 31 s and 20,347 s of CPU
 (about 339 min), and 45 min 13 s and 20,072 s (about 335 min). The run of
 commit 032d494 (documents and a comment after 0e7abe4), with nothing else
 running beside it, took 51 min 5 s and 22,972 s of CPU (about 383 min), with
-the same figures.
+the same figures, and the run of commit 1b29fed (two device comments after
+it) 51 min 54 s and 22,968 s (about 383 min). Every run of 2026-12-21 is
+over the 200 CPU minutes.
 A trim run costs about 6.2 s to 6.4 s of CPU a cycle with the dampers
 (doc/design_review.rst, R9), and the 16 searches at tt that repeat for the
 ss_cold and ff_hot runs cost about 60 of its 222 minutes. Taking the search
